@@ -1,0 +1,47 @@
+# nenreg: build, benches and checks
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG = signoff/nenreg.toml
+VVP = build/nenreg_seq.vvp
+RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
+
+.PHONY: all clean-bench rtl codes test check signoff bench distclean
+
+all: clean-bench
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ -s nenreg_seq_cosim $(RTL)
+
+codes:
+	$(PYTHON) tests/cases/gen_codes.py
+	git diff --exit-code tests/cases
+
+# the clean bench at the typical corner, no mismatch samples
+clean-bench: $(VVP)
+	$(SIGNOFF) sim $(CONFIG) clean --corner tt --samples 0
+
+# one bench at one corner while designing: make bench BENCH=dirty CORNER=ss_cold
+BENCH ?= clean
+CORNER ?= tt
+bench: $(VVP)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VVP)
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+check: rtl test
+	@echo "signoff/pending:"; cat signoff/pending
+	$(MAKE) signoff
+
+distclean:
+	rm -rf build

@@ -1,0 +1,23 @@
+nenreg start-up from power-down with every reservoir at 0 V, pseudo-random codes
+.include ../cells/nenreg.spice
+.include ../cells/nenreg_core.spice
+.include ../cells/mdac.spice
+.include harness.spice
+.include ../tests/cases/codes_random.spice
+
+VPD pd_s 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+VDEC dec3_s 0 0
+VDEC2 dec2_s 0 0
+VDEC1 dec1_s 0 0
+VDEC0 dec0_s 0 0
+
+* cold start: uic leaves every reservoir at 0 V
+
+.control
+set num_threads=1
+set xtrtol=20
+save vdd pd phi2e vrefp_c vrefm_c
+tran 0.1n 4960n 0 1n uic
+wrdata startup.dat v(phi2e) v(vrefp_c) v(vrefm_c) v(pd) v(vdd)
+.endc
+.end

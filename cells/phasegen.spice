@@ -1,0 +1,63 @@
+* nenreg phase generator, kit standard cells only
+.subckt phasegen CLK RUN AMP ENC PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E XO XOB CKD PKD CKC PKC VDD VSS
+
+* clock input
+XIC0 clkb CLK VDD VSS sg13g2_inv_2
+XIC1 clki clkb VDD VSS sg13g2_inv_2
+
+* phi1 pair, early edge first; RUN arrives just after CLK rises, so the first phi1 after
+* power-down starts late by a gate delay
+XN1 n1 clki RUN PHI2B VDD VSS sg13g2_nand3_1
+XP1E PHI1E n1 VDD VSS sg13g2_inv_4
+XP1EB PHI1EB PHI1E VDD VSS sg13g2_inv_2
+XP1 PHI1 PHI1EB VDD VSS sg13g2_inv_4
+XP1B PHI1B PHI1 VDD VSS sg13g2_inv_4
+
+* phi2 pair; PHI2 falls one delay cell after the early end PHI2E
+XN2 n2 clkb AMP PHI1B VDD VSS sg13g2_nand3_1
+XP2R p2raw n2 VDD VSS sg13g2_inv_2
+XP2D p2late p2raw VDD VSS sg13g2_dlygate4sd1_1
+XP2 PHI2 p2raw p2late VDD VSS sg13g2_or2_2
+XP2B PHI2B PHI2 VDD VSS sg13g2_inv_4
+XP2E PHI2E p2raw VDD VSS sg13g2_buf_4
+
+* crossover delay chain, about 4 ns at tt
+XD1 xd1 PHI2 VDD VSS sg13g2_dlygate4sd3_1
+XD2 xd2 xd1 VDD VSS sg13g2_dlygate4sd3_1
+XD3 xd3 xd2 VDD VSS sg13g2_dlygate4sd3_1
+XD4 xd4 xd3 VDD VSS sg13g2_dlygate4sd3_1
+XD5 xd5 xd4 VDD VSS sg13g2_dlygate4sd3_1
+XD6 xd6 xd5 VDD VSS sg13g2_dlygate4sd3_1
+XD7 xd7 xd6 VDD VSS sg13g2_dlygate4sd3_1
+XD8 xd8 xd7 VDD VSS sg13g2_dlygate4sd3_1
+XD9 xd9 xd8 VDD VSS sg13g2_dlygate4sd3_1
+XD10 xd10 xd9 VDD VSS sg13g2_dlygate4sd3_1
+XD11 xd11 xd10 VDD VSS sg13g2_dlygate4sd3_1
+XXO XO PHI2 xd11 VDD VSS sg13g2_and2_2
+XXOB XOB XO VDD VSS sg13g2_inv_2
+
+* dirty comparator clock, high from XO + 0.4 ns to the next phi2
+XD12 xd12 xd11 VDD VSS sg13g2_dlygate4sd3_1
+XCKD1 ckdn xd12 PHI2 VDD VSS sg13g2_nand2b_1
+XCKD2 CKD ckdn RUN VDD VSS sg13g2_and2_2
+
+* dirty packet window, from XO + 0.8 ns to the next phi2
+XD13 xd13 xd12 VDD VSS sg13g2_dlygate4sd3_1
+XPKD1 pkdn xd13 PHI2 VDD VSS sg13g2_nand2b_1
+XPKD2 PKD pkdn RUN VDD VSS sg13g2_and2_2
+
+* clean comparator clock, decimated without clipping a pulse
+XGTC CKC PHI1 ENC VDD VSS sg13g2_lgcp_1
+
+* clean packet window: the falling edge of PHI2 reaches xd6 about 2 ns into phi1, once the
+* clean decision has settled
+XPKC PKC PHI1B xd6 VDD VSS sg13g2_nor2_2
+
+* wire estimates
+CW1 PHI1 VSS 5f
+CW2 PHI2 VSS 5f
+CW3 XO VSS 5f
+CW4 CKD VSS 4f
+CW5 PKD VSS 4f
+CW6 PKC VSS 4f
+.ends phasegen

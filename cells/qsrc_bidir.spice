@@ -1,0 +1,51 @@
+* clean reference source, up and down; defaults for VREFP
+.subckt qsrc_bidir RAIL PK UP DN VDD VSS c_up=8.7f c_dn=12f
+
+* up capacitor, bottom-plate boosted
+* A boosted packet C*(2*VDD - V) changes far less over the VDD corners at 0.95 V than C*(VDD - V).
+XCu top_u bot_u cap_cmim w={sqrt(c_up/1.5e-15)*1e-6} l={sqrt(c_up/1.5e-15)*1e-6}
+* wire estimate
+Cw_topu top_u VSS 1f
+Cw_botu bot_u VSS 1f
+
+* up switches
+* minimum size everywhere, to keep charge injection small against a 12 fC packet
+XMpu top_u pre_ub VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* transmission gate, the same cell works on 0.25 V and 0.95 V
+XMxun top_u xu_n RAIL VSS sg13_lv_nmos w=0.3u l=0.13u
+XMxup top_u xu_b RAIL VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* up bottom plate driver
+* min W, 2 um L: slow fall of lift_b limits the top plate overshoot
+XMgn lift_b boost VSS VSS sg13_lv_nmos w=0.15u l=2u
+XMgp lift_b boost VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* stronger than the precharge switch, so the bottom plate moves little when the top returns to VDD
+XMbp bot_u lift_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMbn bot_u boost_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* up sequencer and boost latch
+Xenu en_ub PK UP VDD VSS sg13g2_nand2_1
+Xpreu pre_ub en_ub xu_b VDD VSS sg13g2_nand2_1
+Xxu xu en_ub pre_ub VDD VSS sg13g2_nor2b_1
+Xxun xu_n xu VDD VSS sg13g2_buf_1
+Xxub xu_b xu_n VDD VSS sg13g2_inv_1
+Xset boost xu_b boost_b VDD VSS sg13g2_nand2_1
+Xrst boost_b pre_ub boost VDD VSS sg13g2_nand2_1
+
+* down capacitor, shorted between packets
+XCd top_d VSS cap_cmim w={sqrt(c_dn/1.5e-15)*1e-6} l={sqrt(c_dn/1.5e-15)*1e-6}
+* wire estimate
+Cw_topd top_d VSS 1f
+
+* down switches, minimum size as above
+XMpd top_d pre_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMxdn top_d xd_n RAIL VSS sg13_lv_nmos w=0.3u l=0.13u
+XMxdp top_d xd_b RAIL VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* down sequencer
+Xend en_db PK DN VDD VSS sg13g2_nand2_1
+Xpred pre_d xd_b en_db VDD VSS sg13g2_and2_1
+Xxd xd en_db pre_d VDD VSS sg13g2_nor2_1
+Xxdn xd_n xd VDD VSS sg13g2_buf_1
+Xxdb xd_b xd_n VDD VSS sg13g2_inv_1
+.ends qsrc_bidir

@@ -1,0 +1,63 @@
+"""Start-up time: cycles from the release of PD until the clean reference stays in its band."""
+import sys
+
+import numpy as np
+
+from post.waves import MeasurementError, crossings, emit, read_wrdata, run_dir, sample
+
+PERIOD_S = 20e-9
+BAND_V = 1.5e-3
+TAIL_SAMPLES = 20
+COLUMNS = ["phi2e", "vrefp_c", "vrefm_c", "pd", "vdd"]
+
+
+def settle_cycle(cycles, values, band=BAND_V, tail=TAIL_SAMPLES):
+    """First cycle after which every value stays within band around the mean of the last tail values.
+
+    Returns None when even the last value is outside, which a caller reports as a failure.
+    """
+    centre = float(np.mean(values[-tail:]))
+    outside = np.nonzero(np.abs(values - centre) > band / 2)[0]
+    if outside.size == 0:
+        return cycles[0], centre
+    last = outside[-1]
+    if last + 1 >= len(values) - tail:
+        return None, centre
+    return cycles[last + 1], centre
+
+
+def measure(waves, period=PERIOD_S):
+    level = 0.5 * float(np.median(waves["vdd"]))
+    releases = crossings(waves["time"], waves["pd"], level, "fall")
+    if releases.size != 1:
+        raise MeasurementError(f"PD falls {releases.size} times, expected once")
+    instants = crossings(waves["time"], waves["phi2e"], level, "fall")
+    instants = instants[instants > releases[0]]
+    if instants.size < 2 * TAIL_SAMPLES:
+        raise MeasurementError(f"only {instants.size} amplify phases after PD")
+    cycles = np.ceil((instants - releases[0]) / period).astype(int)
+    values = sample(waves["time"], waves["vrefp_c"] - waves["vrefm_c"], instants)
+    cycle, centre = settle_cycle(cycles, values)
+    if cycle is None:
+        raise MeasurementError("the clean reference is still outside its band at the end of the record")
+    tail = values[-TAIL_SAMPLES:]
+    before = values[-2 * TAIL_SAMPLES:-TAIL_SAMPLES]
+    return {
+        "cycles": float(cycle),
+        "final_mv": centre * 1e3,
+        "drift_mv": (tail.mean() - before.mean()) * 1e3,
+    }
+
+
+def main():
+    waves = read_wrdata(run_dir() / "startup.dat", COLUMNS)
+    for name, value in measure(waves).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,77 @@
+"""Reading ngspice wrdata files and picking samples at clock edges."""
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file, which repeats the time before every vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} cannot be read: {error}") from error
+    if table.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path} has {table.shape[1]} columns, expected {2 * len(names)}")
+    if table.shape[0] < 2:
+        raise MeasurementError(f"{path} holds no waveform")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path} has time running backwards")
+    waves = {"time": time}
+    for k, name in enumerate(names):
+        waves[name] = table[:, 2 * k + 1]
+    return waves
+
+
+def crossings(time, wave, level, edge):
+    """Interpolated times at which wave crosses level, edge 'rise' or 'fall'."""
+    above = wave > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, wave, instants):
+    return np.interp(instants, time, wave)
+
+
+def nonoverlap(time, phi1, phi2, level):
+    """Shortest gap between one phase falling and the other rising, in seconds."""
+    gaps = []
+    for first, second in ((phi1, phi2), (phi2, phi1)):
+        falls = crossings(time, first, level, "fall")
+        rises = crossings(time, second, level, "rise")
+        for t in falls:
+            later = rises[rises > t]
+            if later.size:
+                gaps.append(later[0] - t)
+    if not gaps:
+        raise MeasurementError("no phase edges found")
+    return min(gaps)
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
