@@ -6,7 +6,7 @@ CONFIG = signoff/nenreg.toml
 VVP = build/nenreg_seq.vvp
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all clean-bench rtl codes test check signoff bench distclean
+.PHONY: all clean-bench rtl codes seq-bench test check signoff bench distclean
 
 all: clean-bench
 
@@ -29,6 +29,15 @@ BENCH ?= clean
 CORNER ?= tt
 bench: $(VVP)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# sequencer testbench in Icarus; prints failures and unknown_outputs
+TB = build/tb_nenreg_seq.vvp
+seq-bench:
+	@mkdir -p build
+	@iverilog -g2012 -o $(TB) -s tb_nenreg_seq rtl/tb_nenreg_seq.sv rtl/nenreg_seq.sv
+	@vvp -n $(TB) > build/tb_nenreg_seq.log; status=$$?; cat build/tb_nenreg_seq.log; \
+	  grep -q '^failures = ' build/tb_nenreg_seq.log && grep -q '^unknown_outputs = ' build/tb_nenreg_seq.log && exit $$status; \
+	  echo "seq-bench: the testbench printed no result" >&2; exit 1
 
 test:
 	$(PYTHON) -m pytest -q tests

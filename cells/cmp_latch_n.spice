@@ -1,38 +1,46 @@
-* StrongARM comparator, NMOS input pair, for inputs from 0.6 V to 0.95 V
+* StrongARM comparator with NMOS input pair, for the dirty VREFP and VCM loops
 .subckt cmp_latch_n INP INN CK OUTP OUTN VDD VSS
 
-* tail, held at VDD in reset so the pair has no channel
-XMtail tail CK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XMrtail tail CK VDD VDD sg13_lv_pmos w=1u l=0.13u
+* input isolation
+* The setpoint pin has only 2 pF behind 1 kohm while the rail side has a
+* reservoir, so the pair's channel charge would move the two inputs by different
+* amounts (about 4 mV of offset). Each input first lands on its own 1.2 pF, so
+* the charge arrives as common mode and leaks out only after the decision.
+XRinp INP ip VSS rppd w=1u l=3.8u
+XRinn INN in VSS rppd w=1u l=3.8u
+XCinp VSS ip VSS VSS sg13_lv_nmos w=10u l=10u
+XCinn VSS in VSS VSS sg13_lv_nmos w=10u l=10u
+
+* tail, pulled to VDD in reset so the pair loses its channel at once
+XMtail tail CK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMrtail tail CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * input pair
-* W*L = 6 um2 a device: Pelgrom 3.9 mV*um / sqrt(6 um2) = 1.6 mV, so 2.25 mV sigma for the pair
-XMinp dp INP tail VSS sg13_lv_nmos w=12u l=0.5u ng=4
-XMinn dn INN tail VSS sg13_lv_nmos w=12u l=0.5u ng=4
+* W*L = 6 um2 a device, Pelgrom 3.9 mV*um / sqrt(6 um2) = 1.6 mV,
+* 2.25 mV sigma for the pair
+XMinp dp ip tail VSS sg13_lv_nmos w=12u l=0.5u ng=4
+XMinn dn in tail VSS sg13_lv_nmos w=12u l=0.5u ng=4
 
 * regenerative latch
-XMnp xp xn dp VSS sg13_lv_nmos w=2u l=0.3u
-XMnn xn xp dn VSS sg13_lv_nmos w=2u l=0.3u
-XMpp xp xn VDD VDD sg13_lv_pmos w=2u l=0.3u
-XMpn xn xp VDD VDD sg13_lv_pmos w=2u l=0.3u
+XMnp xp xn dp VSS sg13_lv_nmos w=4u l=0.13u
+XMnn xn xp dn VSS sg13_lv_nmos w=4u l=0.13u
+XMpp xp xn VDD VDD sg13_lv_pmos w=4u l=0.13u
+XMpn xn xp VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * reset to VDD while CK is low
-XMrdp dp CK VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMrdn dn CK VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMrxp xp CK VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMrxn xn CK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMrdp dp CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMrdn dn CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMrxp xp CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMrxn xn CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* kickback cancellation
-* The pair takes its channel charge from INP and INN as the tail and then the
-* drains fall, and the 2 pF setpoint pin would move by about 15 mV against the
-* reservoir. Same-size dummies, their channels formed in reset, give it back.
-* Each dummy's source follows the inverted tail and its drain the inverted drain
-* of its own input device, so both halves of the charge return in step.
-XIks ks tail VDD VSS sg13g2_inv_4
-XIkp kp dp VDD VSS sg13g2_inv_2
-XIkn kn dn VDD VSS sg13g2_inv_2
-XMdp kp INP ks VSS sg13_lv_nmos w=12u l=0.5u ng=4
-XMdn kn INN ks VSS sg13_lv_nmos w=12u l=0.5u ng=4
+* channel charge dummies
+* Same size as the pair, channel formed while CK is low, so the charge the pair
+* returns at reset is taken back at once and need not settle through the
+* setpoint's 1 kohm before the next decision.
+XIckb ckb CK VDD VSS sg13g2_inv_1
+XIckd ckd ckb VDD VSS sg13g2_inv_2
+XMdp ckd ip ckd VSS sg13_lv_nmos w=12u l=0.5u ng=4
+XMdn ckd in ckd VSS sg13_lv_nmos w=12u l=0.5u ng=4
 
 * outputs, xp falls when INP is above INN
 XIoutp OUTP xp VDD VSS sg13g2_inv_2

@@ -1,27 +1,44 @@
-* StrongARM comparator, PMOS input pair, for inputs near 0.25 V
+* StrongARM comparator with PMOS input pair, for the dirty VREFM loop
 .subckt cmp_latch_p INP INN CK OUTP OUTN VDD VSS
 
-XIck ckb CK VDD VSS sg13g2_inv_1
+* input isolation
+* The pair's channel charge lands on 1.2 pF per input as common mode instead of
+* moving the 2 pF setpoint pin against the reservoir.
+XRinp INP ip VDD rppd w=1u l=3.8u
+XRinn INN in VDD rppd w=1u l=3.8u
+XCinp VDD ip VDD VDD sg13_lv_pmos w=10u l=10u
+XCinn VDD in VDD VDD sg13_lv_pmos w=10u l=10u
 
-* tail
-XMtail tail ckb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XIckb ckb CK VDD VSS sg13g2_inv_4
+
+* tail, pulled to VSS in reset so the pair loses its channel at once
+XMtail tail ckb VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XMrtail tail ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * input pair
-* W*L = 3 um2 a device: Pelgrom 2.2 mV*um / sqrt(3 um2) = 1.3 mV, so 1.8 mV sigma for the pair
-XMinp dp INP tail VDD sg13_lv_pmos w=6u l=0.5u ng=2
-XMinn dn INN tail VDD sg13_lv_pmos w=6u l=0.5u ng=2
+* W*L = 4 um2 a device, Pelgrom 2.2 mV*um / sqrt(4 um2) = 1.1 mV,
+* 1.6 mV sigma for the pair
+XMinp dp ip tail VDD sg13_lv_pmos w=16u l=0.25u ng=4
+XMinn dn in tail VDD sg13_lv_pmos w=16u l=0.25u ng=4
 
 * regenerative latch
-XMpp xp xn dn VDD sg13_lv_pmos w=2u l=0.3u
-XMpn xn xp dp VDD sg13_lv_pmos w=2u l=0.3u
-XMnp xp xn VSS VSS sg13_lv_nmos w=2u l=0.3u
-XMnn xn xp VSS VSS sg13_lv_nmos w=2u l=0.3u
+XMpp xp xn dn VDD sg13_lv_pmos w=4u l=0.13u
+XMpn xn xp dp VDD sg13_lv_pmos w=4u l=0.13u
+XMnp xp xn VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMnn xn xp VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * reset to VSS while CK is low
-XMrdp dp ckb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMrdn dn ckb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMrxp xp ckb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMrxn xn ckb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMrdp dp ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrdn dn ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrxp xp ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrxn xn ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* channel charge dummies
+* Same size as the pair, channel formed while CK is low, so the charge the pair
+* returns at reset is taken back at once.
+XIckd ckd CK VDD VSS sg13g2_inv_2
+XMdp ckd ip ckd VDD sg13_lv_pmos w=16u l=0.25u ng=4
+XMdn ckd in ckd VDD sg13_lv_pmos w=16u l=0.25u ng=4
 
 * outputs, xp rises when INP is above INN
 XIoutp OUTP xp VDD VSS sg13g2_buf_2

@@ -50,11 +50,11 @@ XCHM VREFM_D pkd chgm belowm VDD VSS qsrc_start c=2p
 XCHC VCM pkd chgcm belowcm VDD VSS qsrc_start c=0.5p
 
 * setpoint decoupling, 2 pF MOS each: NMOS in inversion above 0.6 V, PMOS below
-XKCP VSETP_C VSS VSS VSS sg13_lv_nmos w=12u l=12u
-XKDP VSETP_D VSS VSS VSS sg13_lv_nmos w=12u l=12u
-XKCM VSETM_C VDD VDD VDD sg13_lv_pmos w=12u l=12u
-XKDM VSETM_D VDD VDD VDD sg13_lv_pmos w=12u l=12u
-XKCC VSETCM VSS VSS VSS sg13_lv_nmos w=12u l=12u
+XKCP VSS VSETP_C VSS VSS sg13_lv_nmos w=12u l=12u
+XKDP VSS VSETP_D VSS VSS sg13_lv_nmos w=12u l=12u
+XKCM VDD VSETM_C VDD VDD sg13_lv_pmos w=12u l=12u
+XKDM VDD VSETM_D VDD VDD sg13_lv_pmos w=12u l=12u
+XKCC VSS VSETCM VSS VSS sg13_lv_nmos w=12u l=12u
 
 * drawn core
 XCORE VREFP_C VREFM_C VREFP_D VREFM_D VCM VSETP_C VSETM_C bpp bpn DP DM phi2 xo ckc pkc rst

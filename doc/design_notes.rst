@@ -14,9 +14,9 @@ Whole-circuit runs crawled at a 20 ps step
 
 XSPICE tightened the time step for the whole circuit
    With any A device in the netlist ngspice lowers ``trtol`` from 7 to 1, which tripled the
-   points of a cycle. The decks set ``xtrtol``, which is the documented override, to 20, and
-   ``[spice]`` sets ``trtol=20`` for decks without A devices. The switched-capacitor charges
-   that the rows measure are end-of-phase values, which a looser truncation limit hardly moves.
+   points of a cycle. The decks set ``xtrtol``, the override that ngspice reads, to 20. The
+   switched-capacitor charges that the rows measure are end-of-phase values, which a looser
+   truncation limit hardly moves.
 
 ``reltol=1e-4`` doubled the cost of every cycle
    The phase generator alone took 3,084 points for 100 ns at ``reltol=1e-4`` and 1,185 at
@@ -26,6 +26,35 @@ Operating point of the phase generator failed at ss_cold
    The latches in the kit cells have no unique DC solution. Whole-circuit decks start with
    ``uic``, PD asserted and the reservoirs set by ``.ic``, so every latch starts from a defined
    supply ramp.
+
+Warm start began 15 mV low
+   With ``uic`` the reservoirs' initial conditions shared charge at t = 0 with every node that
+   starts at 0 V, most of all the 1.2 pF input filters of the clean comparators, and the model's
+   own series node took the ``.ic`` instead of the plate. The warm-start decks now set the
+   capacitor nodes, the rails, the setpoint pins and the comparator filters together.
+
+``trtol=20`` stopped with a time step too small
+   Several whole-circuit runs failed to converge, always at a packet edge, about 2.6 ns into
+   phi2 or 1 ns into the clean packet window (355 ns into the clean bench at ss_cold, 155 ns into
+   the start-up bench at tt). With trapezoidal integration the ss_cold case failed even with a
+   1 Tohm shunt on every node. Gear integration with the same shunt (``rshunt=1e12``, which
+   leaks 0.02 fC a cycle from a clean rail) passed it, so the runs use ``method=gear``,
+   ``reltol=1e-3``, ``rshunt=1e12`` and ``xtrtol=20``. ``xtrtol=7`` also converged, at about
+   twice the cost.
+
+Top level
+---------
+
+Dirty comparators decided against the rail at warm start
+   The setpoint MOS capacitors had the setpoint on the drain instead of the gate, so each pin
+   had only a junction behind 1 kohm, and the comparators' kickback moved it by up to 9 mV
+   during the first decision. The gate now carries the setpoint.
+
+Dirty packet window earlier than planned
+   The plan opened the dirty packets 2 ns after XO. Four more delay cells cost as many
+   transistors and switching events as the rest of the phase generator's tail, so the window
+   opens 0.8 ns after XO, behind one delay cell. The StrongARM outputs only ever rise from
+   reset, so a late decision delays the packet but never turns it round.
 
 Sequencer co-simulation
 -----------------------
@@ -37,6 +66,48 @@ The sequencer stepped twice on every clock edge
 Inputs of ``d_cosim`` arrived bit-reversed
    Icarus's shim maps the first node of a port list to the vector's most significant bit.
    The node lists in ``cells/nenreg.spice`` are written MSB first.
+
+Comparators
+-----------
+
+Kickback moved the setpoint pin by 15 to 20 mV
+   A plain StrongARM pulls its channel charge from both inputs, and the setpoint pin has only
+   2 pF behind 1 kohm, so the trip point moved by about 4 mV and the 1 mV decisions failed.
+   Dummy cancellation could not be matched in time. Each input now reaches the pair through
+   about 1 kohm of rppd onto its own 1.2 pF MOS capacitor, so the kick arrives as common mode,
+   and the first decision's trip offset fell to about 10 uV.
+
+Reset kick remembered from the previous decision
+   The charge returned when CK falls had not settled through 1 kohm by the next decision and
+   shifted the trip by about 1.2 mV. The tail is pulled to the rail in reset, and same-size
+   dummies form their channels during reset.
+
+PMOS StrongARM too slow at ss_cold
+   The first cut took about 1.08 ns. A shorter, wider pair, a 24 um tail, 4 um latch devices
+   and an inv_4 clock driver bring it to 902 ps.
+
+Clean second stage could not fire at ss_cold
+   A PMOS-input StrongARM after the NMOS preamplifier fires only below VDD - |Vtp|, which at
+   ss_cold lies below the pair's saturation. A ratioed second stage whose release devices are
+   cut once a decision is made replaced it. The release devices stay small because their gate
+   coupling pulls the latch the wrong way.
+
+Offset of 4 mV at ff_hot from one NOR on both latch nodes
+   Two mirrored NOR2 gates (``run`` and ``hold``) load both nodes alike.
+
+Trip point depended on the idle time
+   The preamplifier's source node floated between decisions and drifted back over tens of ns.
+   It is now reset to the rail.
+
+Open: ``cmp_clean_p`` trip point drifts between decisions at tt and ff_hot
+   Decisions 60 to 240 ns after the first one do not follow the first trip point, by more than
+   1 mV, in the ``cmp_clean`` block bench. It passes at ss_cold. The cause is not found yet.
+
+Open: ``cmp_latch_n`` offset
+   Ten seeds of ``mos_tt_mismatch`` in a block run outside the sign-off tool gave a mean of
+   -1.97 mV and a sigma of about 13.9 mV, against the 3 mV that the dirty mean-error budget
+   assumes. A bare StrongARM without the input network scattered by about 10 mV too, so the
+   minimum-length reset and latch devices are suspected rather than the input pair.
 
 Charge sources
 --------------

@@ -1,4 +1,4 @@
-* cmp_latch: dirty and VCM StrongARM comparators at +-1 mV
+* cmp_latch: dirty and VCM comparators deciding +-1 mV
 
 * supplies, one a comparator for its energy
 Vdd vdd 0 {vdd}
@@ -81,10 +81,10 @@ foreach cell n vcm p
   foreach cycle 0 1 2 3
     let t_early = 3e-9 + $cycle*20e-9
     let t_late = 14.5e-9 + $cycle*20e-9
-    meas tran p_early find v(outp_$cell) at=$&t_early
-    meas tran n_early find v(outn_$cell) at=$&t_early
-    meas tran p_late find v(outp_$cell) at=$&t_late
-    meas tran n_late find v(outn_$cell) at=$&t_late
+    meas tran p_early find v(outp_$cell) at=$&t_early > /dev/null
+    meas tran n_early find v(outn_$cell) at=$&t_early > /dev/null
+    meas tran p_late find v(outp_$cell) at=$&t_late > /dev/null
+    meas tran n_late find v(outn_$cell) at=$&t_late > /dev/null
     let high_p = (p_early gt half) and (p_late gt half)
     let low_p = (p_early lt half) and (p_late lt half)
     let high_n = (n_early gt half) and (n_late gt half)
@@ -97,16 +97,16 @@ foreach cell n vcm p
     let rise_index = $cycle + 1
     let t_ck = -1
     let t_out = -2
-    meas tran t_ck when v(ck)=$&half rise=$&rise_index
-    meas tran t_out when sum_$cell=$&half rise=$&rise_index
+    meas tran t_ck when v(ck)=$&half rise=$&rise_index > /dev/null
+    meas tran t_out when sum_$cell=$&half rise=$&rise_index > /dev/null
     let delay_cycle = t_out - t_ck
     if delay_cycle gt delay
       let delay = delay_cycle
     end
   end
-  meas tran energy integ power_$cell from=20n to=80n
-  meas tran set_min min v(set_$cell) from=1n to=80n
-  meas tran set_max max v(set_$cell) from=1n to=80n
+  meas tran energy integ power_$cell from=20n to=80n > /dev/null
+  meas tran set_min min v(set_$cell) from=1n to=80n > /dev/null
+  meas tran set_max max v(set_$cell) from=1n to=80n > /dev/null
   let setpoint = setpoint_$cell
   let kick = max(abs(set_min - setpoint), abs(set_max - setpoint))*1e3
   let delay_ps = delay*1e12

@@ -29,7 +29,6 @@ CL13 pkc 0 30f
 set num_threads=1
 save vdd phi1 phi1e phi2 phi2e xo ckd pkd ckc pkc clk i(VDD)
 tran 0.1n 100n 0 1n uic
-rusage all
 let half = v(vdd)[10]/2
 meas tran t_p2 when v(phi2)=half rise=3
 meas tran t_xo when v(xo)=half rise=3
