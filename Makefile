@@ -6,7 +6,7 @@ CONFIG = signoff/nenreg.toml
 VVP = build/nenreg_seq.vvp
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all clean-bench rtl codes seq-bench test check signoff bench distclean
+.PHONY: all clean-bench rtl codes seq-bench fault-crossover test check signoff bench distclean
 
 all: clean-bench
 
@@ -38,6 +38,13 @@ seq-bench:
 	@vvp -n $(TB) > build/tb_nenreg_seq.log; status=$$?; cat build/tb_nenreg_seq.log; \
 	  grep -q '^failures = ' build/tb_nenreg_seq.log && grep -q '^unknown_outputs = ' build/tb_nenreg_seq.log && exit $$status; \
 	  echo "seq-bench: the testbench printed no result" >&2; exit 1
+
+# the planted crossover fault on a copy of the project: the clean bench at tt must fail its band
+fault-crossover:
+	rm -rf build/fault_crossover && mkdir -p build/fault_crossover
+	rsync -a --exclude build --exclude .git ./ build/fault_crossover/
+	cd build/fault_crossover && patch -p1 --batch --forward -i tests/faults/early_crossover.patch \
+	  && $(MAKE) rtl && $(SIGNOFF) sim $(CONFIG) clean --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -15,9 +15,9 @@ VDEC0 dec0_s 0 0
 
 .control
 set num_threads=1
-set xtrtol=20
+set xtrtol=7
 save vdd pd phi2e vrefp_c vrefm_c
-tran 0.1n 4960n 0 1n uic
+tran 0.1n 1900n 0 1n uic
 wrdata startup.dat v(phi2e) v(vrefp_c) v(vrefm_c) v(pd) v(vdd)
 .endc
 .end

@@ -9,7 +9,13 @@ XSRCP VREFP_C PKC belowp abovep VDD VSS qsrc_bidir
 XCRP VREFP_C VSS cap_cmim w=258.2u l=258.2u
 
 * clean VREFM loop
-XCMPM VREFM_C VSETM_C CKC RST abovem belowm VDD VSS cmp_clean_p
+* cmp_clean_p's trip point still drifts between decisions at tt and ff_hot, so the VREFM
+* loop decides with the dirty loops' PMOS StrongARM and holds the result in two NOR latches
+XCMPM VREFM_C VSETM_C CKC rawam rawbm VDD VSS cmp_latch_p
+XHA1 abovem rawbm RST abovemb VDD VSS sg13g2_nor3_1
+XHA2 abovemb rawam abovem VDD VSS sg13g2_nor2_1
+XHB1 belowm rawam RST belowmb VDD VSS sg13g2_nor3_1
+XHB2 belowmb rawbm belowm VDD VSS sg13g2_nor2_1
 XSRCM VREFM_C PKC belowm abovem VDD VSS qsrc_bidir c_up=5f c_dn=51f
 XCRM VREFM_C VSS cap_cmim w=258.2u l=258.2u
 
@@ -17,12 +23,16 @@ XCRM VREFM_C VSS cap_cmim w=258.2u l=258.2u
 XXO BPP BPN VREFP_D VREFP_C VREFM_D VREFM_C VCM DP DM PHI2 XO VDD VSS xover_bank
 
 * start-up shorts; transmission gates because the rails start from 0 V
-XSPI shortpb SHORTP VDD VSS sg13g2_inv_1
-XSPN VREFP_C SHORTP VREFP_D VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XSPP VREFP_C shortpb VREFP_D VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XSMI shortmb SHORTM VDD VSS sg13g2_inv_1
-XSMN VREFM_C SHORTM VREFM_D VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XSMP VREFM_C shortmb VREFM_D VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* Wide enough that a 3 pC charger packet on the dirty rail is shared with the clean reservoir
+* within about 1 ns, before the dirty comparator decides; 4 um switches took 11 ns, so the
+* comparator saw the dirty rail's spike, stopped the charger early and opened the short with
+* the clean rail 40 mV low.
+XSPI shortpb SHORTP VDD VSS sg13g2_inv_2
+XSPN VREFP_C SHORTP VREFP_D VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XSPP VREFP_C shortpb VREFP_D VDD sg13_lv_pmos w=80u l=0.13u ng=16
+XSMI shortmb SHORTM VDD VSS sg13g2_inv_2
+XSMN VREFM_C SHORTM VREFM_D VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XSMP VREFM_C shortmb VREFM_D VDD sg13_lv_pmos w=80u l=0.13u ng=16
 
 * wire estimates, rail straps across the reservoirs
 CWP VREFP_C VSS 40f

@@ -50,6 +50,14 @@ Dirty comparators decided against the rail at warm start
    had only a junction behind 1 kohm, and the comparators' kickback moved it by up to 9 mV
    during the first decision. The gate now carries the setpoint.
 
+Start-up shorts too weak, clean rail left 40 mV low
+   With 4 um transmission gates the short between a 30 pF dirty and a 100 pF clean reservoir had
+   a time constant of about 11 ns. A charger packet raised the dirty rail by up to 100 mV, which
+   the dirty comparator saw before the short had shared it, so the charger stopped with the
+   shorted rails near 0.91 V and the short opened on the next below. The clean loop then needed
+   over 100 cycles to climb the rest at 0.35 mV a cycle (``startup`` bench at tt, xtrtol 20,
+   with the previous VREFM comparator). The shorts are now 40 um and 80 um wide.
+
 Dirty packet window earlier than planned
    The plan opened the dirty packets 2 ns after XO. Four more delay cells cost as many
    transistors and switching events as the rest of the phase generator's tail, so the window
@@ -101,7 +109,11 @@ Trip point depended on the idle time
 
 Open: ``cmp_clean_p`` trip point drifts between decisions at tt and ff_hot
    Decisions 60 to 240 ns after the first one do not follow the first trip point, by more than
-   1 mV, in the ``cmp_clean`` block bench. It passes at ss_cold. The cause is not found yet.
+   1 mV, in the ``cmp_clean`` block bench. It passes at ss_cold. In the whole circuit at tt the
+   clean VREFM rail fell about 0.1 mV a cycle, from 249.6 to 228.6 mV over 200 cycles, while the
+   VREFP loop held its rail within 0.5 mV, so the band came out at 17.8 mV. Until the cause is
+   found, the core's VREFM loop decides with ``cmp_latch_p`` and holds the decision in two NOR
+   latches.
 
 Open: ``cmp_latch_n`` offset
    Ten seeds of ``mos_tt_mismatch`` in a block run outside the sign-off tool gave a mean of

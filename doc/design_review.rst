@@ -37,9 +37,12 @@ First review
    * - R3
      - The CI time did not close: about 6,100 whole-circuit cycles at 4.8 CPU-seconds a cycle.
      - serious
-     - Warm-start benches and shorter records. The measured cost is in the README, and it is
-       higher than the 2 CPU-seconds a cycle that the plan assumed, so the records were cut
-       again (10 settling cycles for ``clean``, 10 plus 40 for ``dirty``, 245 for ``startup``).
+     - Warm-start benches and shorter records. The measured cost is about 17 CPU-seconds a
+       cycle with eight runs side by side, not 2, because the eleven-cell XO chain alone sets
+       about 280 time points a cycle and every point evaluates about 900 PSP transistors. The
+       records were cut again (30 settling cycles for ``clean``, 6 plus 30 for ``dirty``, 90
+       cycles for ``startup``), and the crossover fault, which reruns the whole clean bench, is
+       planted at a release and by ``make fault-crossover``.
      - CPU time of the ``clean`` bench and CI wall time, in the README
    * - R4
      - Removing the break-before-make gate makes the rails touch for about 0.1 ns and moves at

@@ -5,8 +5,8 @@ import numpy as np
 
 from post.waves import MeasurementError, crossings, emit, read_wrdata, run_dir
 
-SETTLING_CYCLES = 10
-MEASURED_CYCLES = 40
+SETTLING_CYCLES = 6
+MEASURED_CYCLES = 30
 SETPOINT_P = 0.95
 SETPOINT_M = 0.25
 COLUMNS = ["phi2e", "vrefp_d", "vrefm_d", "vdd"]

@@ -31,14 +31,14 @@ def test_time_average_weights_by_duration():
 
 
 def test_settling_cycles_are_left_out():
-    result = dirty.measure(synthetic(110, lambda t, p: np.where(t < 8 * PERIOD, 0.5, 0.95),
+    result = dirty.measure(synthetic(110, lambda t, p: np.where(t < 5 * PERIOD, 0.5, 0.95),
                                      lambda t, p: np.full_like(t, 0.25)))
     assert result["p_mean_error_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_short_record_fails():
     with pytest.raises(MeasurementError):
-        dirty.measure(synthetic(40, lambda t, p: np.full_like(t, 0.95), lambda t, p: np.full_like(t, 0.25)))
+        dirty.measure(synthetic(30, lambda t, p: np.full_like(t, 0.95), lambda t, p: np.full_like(t, 0.25)))
 
 
 def test_missing_file_fails(tmp_path):

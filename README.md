@@ -31,7 +31,32 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (nothing is drawn yet) and names the run that made it.
+Rows marked CI come from the sign-off run of this landing (`make check`), whose figures are in
+`build/signoff/nenreg/report.json` and `spec/table.md`; the others come from single-corner runs
+made while the first cut was built.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| clean band at tt | 1.0 mV | 0.55 mV over cycles 26 to 42 of a 45-cycle run; the 200-cycle figure comes from CI | `clean` deck cut to 1 us, tt, schematic |
+| clean band, every corner | 1.5 mV | first figures from CI | `clean`, schematic |
+| dirty VREFP mean error | +-20 mV | 5.2 / 3.3 / 6.2 mV at tt / ss_cold / ff_hot | `dirty`, 10 + 47 cycles, schematic |
+| dirty VREFM mean error | +-20 mV | 0.5 / -2.4 / 7.5 mV | same runs |
+| start-up to the clean band | 300 cycles | first figures from CI | `startup`, schematic |
+| regulator power at tt | 350 uW | 223.5 uW, with the previous VREFM comparator | `clean`, tt, schematic |
+| OTA phase margin | 45 deg | 86.3 / 99.5 / 78.0 deg | `stability`, schematic |
+| CMFB phase margin | 45 deg | 94.8 / 86.3 / 97.3 deg | `stability`, schematic |
+| clean preamplifier noise (stretch) | 100 uV | 414 / 416 uV at tt, VREFP / VREFM | `noise`, .noise estimate, schematic |
+| SNDR loss | 1.5 dB | model not built yet | |
+| model agreement | 25% | model not built yet | |
+| sequencer testbench and reset | 0 | 0 failures, 0 unknown outputs | `seq_bench`, Icarus |
+
+The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and every
+part of the specification not built yet.
+
+A cycle of the whole circuit costs about 17 CPU-seconds with eight runs side by side on this
+machine, against the 2 CPU-seconds that the plan assumed. The eleven-cell XO chain alone sets
+about 280 time points a cycle, and each point evaluates about 900 PSP transistors.
 
 ## Blocks
 
