@@ -1,9 +1,7 @@
 """Clean reference band: the differential clean reference at the end of every amplify phase."""
-import sys
-
 import numpy as np
 
-from post.waves import MeasurementError, crossings, emit, nonoverlap, read_wrdata, run_dir, sample
+from post.waves import MeasurementError, crossings, nonoverlap, run_post, sample
 
 SETTLING_CYCLES = 30
 MEASURED_CYCLES = 200
@@ -44,15 +42,5 @@ def measure(waves):
     }
 
 
-def main():
-    waves = read_wrdata(run_dir() / "clean.dat", COLUMNS)
-    for name, value in measure(waves).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"clean: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("clean", COLUMNS, measure)

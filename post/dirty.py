@@ -1,9 +1,7 @@
 """Mean error of the dirty references under the full-scale alternating code."""
-import sys
-
 import numpy as np
 
-from post.waves import MeasurementError, crossings, emit, read_wrdata, run_dir
+from post.waves import MeasurementError, crossings, run_post
 
 SETTLING_CYCLES = 6
 MEASURED_CYCLES = 30
@@ -32,15 +30,5 @@ def measure(waves, settling=SETTLING_CYCLES, measured=MEASURED_CYCLES):
     }
 
 
-def main():
-    waves = read_wrdata(run_dir() / "dirty.dat", COLUMNS)
-    for name, value in measure(waves).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"dirty: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("dirty", COLUMNS, measure)

@@ -1,9 +1,7 @@
 """Start-up time: cycles from the release of PD until the clean reference stays in its band."""
-import sys
-
 import numpy as np
 
-from post.waves import MeasurementError, crossings, emit, read_wrdata, run_dir, sample
+from post.waves import MeasurementError, crossings, run_post, sample
 
 PERIOD_S = 20e-9
 BAND_V = 1.5e-3
@@ -49,15 +47,5 @@ def measure(waves, period=PERIOD_S):
     }
 
 
-def main():
-    waves = read_wrdata(run_dir() / "startup.dat", COLUMNS)
-    for name, value in measure(waves).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("startup", COLUMNS, measure)

@@ -1,5 +1,6 @@
 """Reading ngspice wrdata files and picking samples at clock edges."""
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -75,3 +76,14 @@ def emit(name, value):
     if not np.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def run_post(bench, columns, measure):
+    """Reads BENCH.dat from the run folder, prints each figure, and exits 1 on a bad record."""
+    try:
+        waves = read_wrdata(run_dir() / f"{bench}.dat", columns)
+        for name, value in measure(waves).items():
+            emit(name, value)
+    except MeasurementError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
