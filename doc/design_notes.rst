@@ -22,6 +22,18 @@ XSPICE tightened the time step for the whole circuit
    The phase generator alone took 3,084 points for 100 ns at ``reltol=1e-4`` and 1,185 at
    ``1e-3``. All runs use ``1e-3``.
 
+Open: time step too small at ss_cold in the clean bench
+   The clean bench at ss_cold stopped at 1.525 us (cycle 76), about 1 ns into the clean packet
+   window, with ``xtrtol=7`` and ``reltol=1e-3`` in the CI run of this landing. Every such stop
+   seen so far fell at a packet edge of ``qsrc_bidir`` or ``qsrc_up``, whose boost drivers have
+   a 0.15/2 um pull-down on a slowly falling gate. The cause is not found yet.
+
+Open: time step too small on the IBIAS node in a mismatch sample
+   The fourth mismatch sample of the clean bench at tt stopped at 3.26 us with ngspice naming
+   node ``ibias``, which the harness drives from an ideal 20 uA source straight into the OTA's
+   diode-connected NMOS. A bias line with some capacitance, as on a chip, is the first thing to
+   try.
+
 Operating point of the phase generator failed at ss_cold
    The latches in the kit cells have no unique DC solution. Whole-circuit decks start with
    ``uic``, PD asserted and the reservoirs set by ``.ic``, so every latch starts from a defined

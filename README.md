@@ -31,32 +31,46 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet) and names the run that made it.
-Rows marked CI come from the sign-off run of this landing (`make check`), whose figures are in
-`build/signoff/nenreg/report.json` and `spec/table.md`; the others come from single-corner runs
-made while the first cut was built.
+Every figure below is from the schematic, since nothing is drawn yet. CI means the sign-off run
+of `make check` on this landing (`build/signoff/nenreg/report.json` and `spec/table.md` hold
+its figures). Other figures come from single-corner runs named in the table.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| clean band at tt | 1.0 mV | 0.55 mV over cycles 26 to 42 of a 45-cycle run; the 200-cycle figure comes from CI | `clean` deck cut to 1 us, tt, schematic |
-| clean band, every corner | 1.5 mV | first figures from CI | `clean`, schematic |
-| dirty VREFP mean error | +-20 mV | 5.2 / 3.3 / 6.2 mV at tt / ss_cold / ff_hot | `dirty`, 10 + 47 cycles, schematic |
-| dirty VREFM mean error | +-20 mV | 0.5 / -2.4 / 7.5 mV | same runs |
-| start-up to the clean band | 300 cycles | first figures from CI | `startup`, schematic |
-| regulator power at tt | 350 uW | 223.5 uW, with the previous VREFM comparator | `clean`, tt, schematic |
-| OTA phase margin | 45 deg | 86.3 / 99.5 / 78.0 deg | `stability`, schematic |
-| CMFB phase margin | 45 deg | 94.8 / 86.3 / 97.3 deg | `stability`, schematic |
-| clean preamplifier noise (stretch) | 100 uV | 414 / 416 uV at tt, VREFP / VREFM | `noise`, .noise estimate, schematic |
-| SNDR loss | 1.5 dB | model not built yet | |
-| model agreement | 25% | model not built yet | |
-| sequencer testbench and reset | 0 | 0 failures, 0 unknown outputs | `seq_bench`, Icarus |
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| clean band, 200 cycles | 1.0 mV at tt | 0.77 mV, met | | | CI |
+| clean band, every corner | 1.5 mV | 0.77 mV | run stopped at cycle 76, time step too small | 15.2 mV | CI |
+| clean band, 5 mismatch samples at tt | 1.5 mV | 1.06, 27.3, 19.4, stopped, 18.4 mV | | | CI |
+| clean mean error (reported) | none | +3.6 mV | | +9.6 mV | CI |
+| dirty VREFP mean error | +-20 mV | +5.4 mV | +3.4 mV | +5.7 mV | CI |
+| dirty VREFM mean error | +-20 mV | +4.3 mV | -0.5 mV | +11.1 mV | CI |
+| dirty VREFP mean, 8 samples, 3 sigma | +-20 mV | -30.7 to +39.3 mV | | | CI |
+| dirty VREFM mean, 8 samples, 3 sigma | +-20 mV | +1.7 to +8.2 mV | | | CI |
+| start-up to the clean band | 300 cycles | 58 cycles | 67 cycles | not settled in 90 cycles | CI |
+| regulator power | 350 uW at tt | 218.9 uW | | 298.8 uW | CI |
+| OTA phase margin | 45 deg | 86.3 deg | 99.5 deg | 78.0 deg | CI |
+| CMFB phase margin | 45 deg | 94.8 deg | 86.3 deg | 97.3 deg | CI |
+| clean preamplifier noise (stretch) | 100 uV | 414 / 416 uV | | | `noise`, .noise estimate, VREFP / VREFM |
+| SNDR loss, model | 1.5 dB | model not built yet | | | |
+| model agreement | 25% | model not built yet | | | |
+| sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
+| phi1 to phi2 non-overlap | | 406 ps | | 291 ps | CI, `clean` |
+
+The clean VREFP loop is the weak point of this first cut. At ff_hot and in most mismatch
+samples VREFP_C drifts by 10 to 25 mV, because the 12 to 15 fC clean packets cannot return the
+charge that Cs carries across the crossover when the dirty rail sits several millivolts from the
+clean one. The clean VREFM loop, whose comparator is the PMOS StrongARM with a hold latch in
+this cut, settles to within about 0.2 mV of 250 mV at tt and ff_hot, but a warm start still
+begins 10 to 17 mV off, because the first dirty decisions can fire a charger.
 
 The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and every
 part of the specification not built yet.
 
 A cycle of the whole circuit costs about 17 CPU-seconds with eight runs side by side on this
-machine, against the 2 CPU-seconds that the plan assumed. The eleven-cell XO chain alone sets
-about 280 time points a cycle, and each point evaluates about 900 PSP transistors.
+machine, against the 2 CPU-seconds that the plan assumed: the clean bench at tt (235 cycles) took
+62 minutes in CI. The eleven-cell XO chain alone sets about 280 time points a cycle, and each
+point evaluates about 900 PSP transistors. CI on this machine took 91 minutes (5,432 s) on 8 cores, which would not fit in two hours on a 2-core machine. The crossover fault,
+which reruns the whole clean bench, is planted only at a release and by `make fault-crossover`,
+and it has not been run to the end yet.
 
 ## Blocks
 
