@@ -11,21 +11,21 @@ XCinn VDD in VDD VDD sg13_lv_pmos w=10u l=10u
 
 XIckb ckb CK VDD VSS sg13g2_inv_4
 
-* tail, pulled to VSS in reset so the pair loses its channel at once
-XMtail tail ckb VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
+* tail, current-limited, pulled to VSS in reset so the pair loses its channel at once
+* A 0.5 um tail keeps the gain ahead of the latch up; the switch tail and 0.13 um latch
+* of the first cut gave 10 to 12 mV of offset sigma.
+XMtail tail ckb VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 XMrtail tail ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* input pair
-* W*L = 4 um2 a device, Pelgrom 2.2 mV*um / sqrt(4 um2) = 1.1 mV,
-* 1.6 mV sigma for the pair
-XMinp dp ip tail VDD sg13_lv_pmos w=16u l=0.25u ng=4
-XMinn dn in tail VDD sg13_lv_pmos w=16u l=0.25u ng=4
+* input pair, 8 um2 a device: 0.8 mV sigma each
+XMinp dp ip tail VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMinn dn in tail VDD sg13_lv_pmos w=16u l=0.5u ng=4
 
-* regenerative latch
-XMpp xp xn dn VDD sg13_lv_pmos w=4u l=0.13u
-XMpn xn xp dp VDD sg13_lv_pmos w=4u l=0.13u
-XMnp xp xn VSS VSS sg13_lv_nmos w=4u l=0.13u
-XMnn xn xp VSS VSS sg13_lv_nmos w=4u l=0.13u
+* regenerative latch, 4 um2 a device against Vt and length mismatch
+XMpp xp xn dn VDD sg13_lv_pmos w=16u l=0.26u ng=4
+XMpn xn xp dp VDD sg13_lv_pmos w=16u l=0.26u ng=4
+XMnp xp xn VSS VSS sg13_lv_nmos w=16u l=0.26u ng=4
+XMnn xn xp VSS VSS sg13_lv_nmos w=16u l=0.26u ng=4
 
 * reset to VSS while CK is low
 XMrdp dp ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -37,8 +37,8 @@ XMrxn xn ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * Same size as the pair, channel formed while CK is low, so the charge the pair
 * returns at reset is taken back at once.
 XIckd ckd CK VDD VSS sg13g2_inv_2
-XMdp ckd ip ckd VDD sg13_lv_pmos w=16u l=0.25u ng=4
-XMdn ckd in ckd VDD sg13_lv_pmos w=16u l=0.25u ng=4
+XMdp ckd ip ckd VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XMdn ckd in ckd VDD sg13_lv_pmos w=16u l=0.5u ng=4
 
 * outputs, xp rises when INP is above INN
 XIoutp OUTP xp VDD VSS sg13g2_buf_2

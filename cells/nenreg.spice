@@ -39,7 +39,7 @@ XSDM VREFM_D pkd abovem VDD VSS qsrc_dn
 XCRDM VREFM_D VSS cap_cmim w=115.5u l=115.5u
 
 * VCM loop
-XCCM VCM VSETCM ckd abovecm belowcm VDD VSS cmp_latch_n
+XCCM VCM VSETCM ckd abovecm belowcm VDD VSS cmp_latch_n wp=12u ngp=4 wl=4u ll=0.13u ngl=1 wt=8u
 XSCM VCM pkc belowcm abovecm VDD VSS qsrc_vcm
 * 8 pF: 73.0 um square
 XCRCM VCM VSS cap_cmim w=73u l=73u

@@ -1,5 +1,5 @@
 * nenreg phase generator, kit standard cells only
-.subckt phasegen CLK RUN AMP ENC PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E XO XOB CKD PKD CKC PKC VDD VSS
+.subckt phasegen CLK RUN AMP ENC PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E XO XOB CKD PKD CKC PKC VDD VSS wl=2.7u
 
 * clock input
 XIC0 clkb CLK VDD VSS sg13g2_inv_2
@@ -22,22 +22,26 @@ XP2B PHI2B PHI2 VDD VSS sg13g2_inv_4
 XP2E PHI2E p2raw VDD VSS sg13g2_buf_4
 
 * crossover delay chain, about 4 ns at tt
+* Four delay cells, each slowed by MOS gate load, in place of eleven bare ones: every cell
+* switching costs time points in every whole-circuit cycle, a loaded edge costs few.
 XD1 xd1 PHI2 VDD VSS sg13g2_dlygate4sd3_1
 XD2 xd2 xd1 VDD VSS sg13g2_dlygate4sd3_1
 XD3 xd3 xd2 VDD VSS sg13g2_dlygate4sd3_1
 XD4 xd4 xd3 VDD VSS sg13g2_dlygate4sd3_1
-XD5 xd5 xd4 VDD VSS sg13g2_dlygate4sd3_1
-XD6 xd6 xd5 VDD VSS sg13g2_dlygate4sd3_1
-XD7 xd7 xd6 VDD VSS sg13g2_dlygate4sd3_1
-XD8 xd8 xd7 VDD VSS sg13g2_dlygate4sd3_1
-XD9 xd9 xd8 VDD VSS sg13g2_dlygate4sd3_1
-XD10 xd10 xd9 VDD VSS sg13g2_dlygate4sd3_1
-XD11 xd11 xd10 VDD VSS sg13g2_dlygate4sd3_1
-XXO XO PHI2 xd11 VDD VSS sg13g2_and2_2
+* gate loads, NMOS for the rising edge and PMOS for the falling one
+XL1N VSS xd1 VSS VSS sg13_lv_nmos w={wl} l={wl}
+XL1P VDD xd1 VDD VDD sg13_lv_pmos w={wl} l={wl}
+XL2N VSS xd2 VSS VSS sg13_lv_nmos w={wl} l={wl}
+XL2P VDD xd2 VDD VDD sg13_lv_pmos w={wl} l={wl}
+XL3N VSS xd3 VSS VSS sg13_lv_nmos w={wl} l={wl}
+XL3P VDD xd3 VDD VDD sg13_lv_pmos w={wl} l={wl}
+XL4N VSS xd4 VSS VSS sg13_lv_nmos w={wl} l={wl}
+XL4P VDD xd4 VDD VDD sg13_lv_pmos w={wl} l={wl}
+XXO XO PHI2 xd4 VDD VSS sg13g2_and2_2
 XXOB XOB XO VDD VSS sg13g2_inv_2
 
 * dirty comparator clock, high from XO + 0.4 ns to the next phi2
-XD12 xd12 xd11 VDD VSS sg13g2_dlygate4sd3_1
+XD12 xd12 xd4 VDD VSS sg13g2_dlygate4sd3_1
 XCKD1 ckdn xd12 PHI2 VDD VSS sg13g2_nand2b_1
 XCKD2 CKD ckdn RUN VDD VSS sg13g2_and2_2
 
@@ -49,9 +53,9 @@ XPKD2 PKD pkdn RUN VDD VSS sg13g2_and2_2
 * clean comparator clock, decimated without clipping a pulse
 XGTC CKC PHI1 ENC VDD VSS sg13g2_lgcp_1
 
-* clean packet window: the falling edge of PHI2 reaches xd6 about 2 ns into phi1, once the
+* clean packet window: the falling edge of PHI2 reaches xd3 about 2 ns into phi1, once the
 * clean decision has settled
-XPKC PKC PHI1B xd6 VDD VSS sg13g2_nor2_2
+XPKC PKC PHI1B xd3 VDD VSS sg13g2_nor2_2
 
 * wire estimates
 CW1 PHI1 VSS 5f

@@ -34,7 +34,7 @@ Crail_p rail_p 0 20p
 
 * comparators
 Xn rail_n set_n ck outp_n outn_n vdd_n 0 cmp_latch_n
-Xcm rail_vcm set_vcm ck outp_vcm outn_vcm vdd_vcm 0 cmp_latch_n
+Xcm rail_vcm set_vcm ck outp_vcm outn_vcm vdd_vcm 0 cmp_latch_n wp=12u ngp=4 wl=4u ll=0.13u ngl=1 wt=8u
 Xp rail_p set_p ck outp_p outn_p vdd_p 0 cmp_latch_p
 
 * loads: 20 fF and two gate inputs on every output
@@ -73,13 +73,13 @@ let setpoint_n = 0.95
 let setpoint_vcm = 0.6
 let setpoint_p = 0.25
 
-* each decision read 1 ns after CK rises and again just before CK falls
+* each decision read 2.5 ns after CK rises, inside the dirty packet window, and again just before CK falls
 foreach cell n vcm p
   let pos_ok = 1
   let neg_ok = 1
   let delay = 0
   foreach cycle 0 1 2 3
-    let t_early = 3e-9 + $cycle*20e-9
+    let t_early = 4.5e-9 + $cycle*20e-9
     let t_late = 14.5e-9 + $cycle*20e-9
     meas tran p_early find v(outp_$cell) at=$&t_early > /dev/null
     meas tran n_early find v(outn_$cell) at=$&t_early > /dev/null

@@ -63,5 +63,7 @@ echo "clean_window_ns = $&window"
 echo "nonoverlap_12_ps = $&no12"
 echo "nonoverlap_21_ps = $&no21"
 echo "power_uw = $&p"
+let points = length(time)
+echo "points = $&points"
 .endc
 .end
