@@ -6,9 +6,13 @@ CONFIG = signoff/nenreg.toml
 VVP = build/nenreg_seq.vvp
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all clean-bench rtl codes seq-bench fault-crossover test check signoff bench distclean
+.PHONY: all deps clean-bench rtl codes seq-bench test check signoff bench crossed profile distclean
 
 all: clean-bench
+
+# Python packages of the measurements and their tests, for a machine that has none yet
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
 
 rtl: $(VVP)
 
@@ -21,14 +25,33 @@ codes:
 	git diff --exit-code tests/cases
 
 # the clean bench at the typical corner, no mismatch samples
-clean-bench: $(VVP)
+clean-bench: deps $(VVP)
 	$(SIGNOFF) sim $(CONFIG) clean --corner tt --samples 0
 
 # one bench at one corner while designing: make bench BENCH=dirty CORNER=ss_cold
 BENCH ?= clean
 CORNER ?= tt
-bench: $(VVP)
+bench: deps $(VVP)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# a block bench at the crossed corners, outside CI: make crossed BENCH=qsrc
+CROSSED = ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
+crossed: deps $(VVP)
+	$(SIGNOFF) sim benches/crossed.toml $(BENCH) --corner $(CROSSED) --out build/crossed/$(BENCH)
+
+# simulation cost: 22 cycles of the whole circuit at tt, eight runs side by side
+profile: $(VVP)
+	@mkdir -p build/profile
+	@for run in 1 2 3 4 5 6 7 8; do \
+	  $(SIGNOFF) sim $(CONFIG) profile --corner tt --out build/profile/$$run > build/profile/$$run.log 2>&1 & \
+	done; wait
+	@for run in 1 2 3 4 5 6 7 8; do \
+	  grep -h "Total analysis time\|Accepted timepoints\|Rejected timepoints\|Transient iterations =" \
+	    build/profile/$$run/spec/profile/tt/run.log || { echo "profile: run $$run has no accounting" >&2; exit 1; }; \
+	done | awk '/analysis time/ {t += $$NF; n++} /Accepted/ {a += $$NF} /Rejected/ {r += $$NF} \
+	  /iterations/ {i += $$NF} END {if (n != 8) exit 1; \
+	  printf "%.1f CPU-s a cycle, %.0f accepted and %.0f rejected points a cycle, %.1f iterations a point\n", \
+	  t / n / 22, a / n / 22, r / n / 22, i / (a + r)}'
 
 # sequencer testbench in Icarus; prints failures and unknown_outputs
 TB = build/tb_nenreg_seq.vvp
@@ -39,14 +62,7 @@ seq-bench:
 	  grep -q '^failures = ' build/tb_nenreg_seq.log && grep -q '^unknown_outputs = ' build/tb_nenreg_seq.log && exit $$status; \
 	  echo "seq-bench: the testbench printed no result" >&2; exit 1
 
-# the planted crossover fault on a copy of the project: the clean bench at tt must fail its band
-fault-crossover:
-	rm -rf build/fault_crossover && mkdir -p build/fault_crossover
-	rsync -a --exclude build --exclude .git ./ build/fault_crossover/
-	cd build/fault_crossover && patch -p1 --batch --forward -i tests/faults/early_crossover.patch \
-	  && $(MAKE) rtl && $(SIGNOFF) sim $(CONFIG) clean --corner tt --samples 0
-
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(VVP)

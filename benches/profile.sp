@@ -1,4 +1,4 @@
-nenreg simulation cost, 21 cycles of the clean bench with accounting
+nenreg simulation cost, 22 cycles of the clean bench with accounting
 .include ../cells/nenreg.spice
 .include ../cells/nenreg_core.spice
 .include ../cells/mdac.spice
@@ -28,5 +28,6 @@ set xtrtol=7
 save vrefp_c vrefm_c
 tran 0.1n 440n 0 1n uic
 rusage all
+echo "cycles = 22"
 .endc
 .end

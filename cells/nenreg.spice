@@ -10,9 +10,9 @@ XSQI0 clkq CLK VDD VSS sg13g2_buf_1
 ASQI [belowcm belowm belowp abovecm abovem abovep DEC3 DEC2 DEC1 DEC0 PD clkq]
 + [dbcm dbm dbp dacm dam dap dd3 dd2 dd1 dd0 dpd dclk] seqin
 ASEQ [dbcm dbm dbp dacm dam dap dd3 dd2 dd1 dd0 dpd dclk]
-+ [dsm dsp dccm dcm dcp denc damp drun] seqlogic
-ASQO [dsm dsp dccm dcm dcp denc damp drun]
-+ [qsm qsp qccm qcm qcp qenc qamp qrun] seqout
++ [dpull dsm dsp dccm dcm dcp denc damp drun] seqlogic
+ASQO [dpull dsm dsp dccm dcm dcp denc damp drun]
++ [qpull qsm qsp qccm qcm qcp qenc qamp qrun] seqout
 .model seqin adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model seqlogic d_cosim simulation="ivlng" sim_args=["$ROOT/build/nenreg_seq.vvp"]
 .model seqout dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
@@ -24,6 +24,7 @@ XSQ4 chgm qcm VDD VSS sg13g2_buf_1
 XSQ5 chgcm qccm VDD VSS sg13g2_buf_1
 XSQ6 shortp qsp VDD VSS sg13g2_buf_1
 XSQ7 shortm qsm VDD VSS sg13g2_buf_1
+XSQ9 pullp qpull VDD VSS sg13g2_buf_1
 XSQ8 rst run VDD VSS sg13g2_inv_1
 
 * dirty VREFP loop
@@ -31,6 +32,13 @@ XCDP VREFP_D VSETP_D ckd abovep belowp VDD VSS cmp_latch_n
 XSDP VREFP_D pkd belowp VDD VSS qsrc_up
 * 30 pF: 141.4 um square
 XCRDP VREFP_D VSS cap_cmim w=141.4u l=141.4u
+
+* start-up pull-down on VREFP, only while shorted to the clean rail
+* With no draw from the MDAC nothing else brings an overshot VREFP pair back down
+* through the dirty trip point, so the short would never open. 0.35 pF charges to
+* about 0.65 V through its NMOS switch, -1.7 mV a packet on the shorted 130 pF.
+XPDG pulldn abovep pullp VDD VSS sg13g2_and2_1
+XSDP2 VREFP_D pkd pulldn VDD VSS qsrc_dn c=0.35p
 
 * dirty VREFM loop
 XCDM VREFM_D VSETM_D ckd abovem belowm VDD VSS cmp_latch_p

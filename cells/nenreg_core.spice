@@ -5,19 +5,13 @@
 * clean VREFP loop
 XCMPP VREFP_C VSETP_C CKC RST abovep belowp VDD VSS cmp_clean_n
 XSRCP VREFP_C PKC belowp abovep VDD VSS qsrc_bidir
-* 100 pF: 258.2 um square
-XCRP VREFP_C VSS cap_cmim w=258.2u l=258.2u
+* 100 pF: 16 units of 64.55 um square, as drawn
+XCRP VREFP_C VSS cap_cmim w=64.55u l=64.55u m=16
 
 * clean VREFM loop
-* cmp_clean_p's trip point still drifts between decisions at tt and ff_hot, so the VREFM
-* loop decides with the dirty loops' PMOS StrongARM and holds the result in two NOR latches
-XCMPM VREFM_C VSETM_C CKC rawam rawbm VDD VSS cmp_latch_p
-XHA1 abovem rawbm RST abovemb VDD VSS sg13g2_nor3_1
-XHA2 abovemb rawam abovem VDD VSS sg13g2_nor2_1
-XHB1 belowm rawam RST belowmb VDD VSS sg13g2_nor3_1
-XHB2 belowmb rawbm belowm VDD VSS sg13g2_nor2_1
-XSRCM VREFM_C PKC belowm abovem VDD VSS qsrc_bidir c_up=5f c_dn=51f
-XCRM VREFM_C VSS cap_cmim w=258.2u l=258.2u
+XCMPM VREFM_C VSETM_C CKC RST abovem belowm VDD VSS cmp_clean_p
+XSRCM VREFM_C PKC belowm abovem VDD VSS qsrc_bidir c_up=2.5f c_dn=54f
+XCRM VREFM_C VSS cap_cmim w=64.55u l=64.55u m=16
 
 * crossover bank
 XXO BPP BPN VREFP_D VREFP_C VREFM_D VREFM_C VCM DP DM PHI2 XO VDD VSS xover_bank
@@ -34,7 +28,8 @@ XSMI shortmb SHORTM VDD VSS sg13g2_inv_2
 XSMN VREFM_C SHORTM VREFM_D VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XSMP VREFM_C shortmb VREFM_D VDD sg13_lv_pmos w=80u l=0.13u ng=16
 
-* wire estimates, rail straps across the reservoirs
-CWP VREFP_C VSS 40f
-CWM VREFM_C VSS 40f
+* wire loads of the drawn core so far, from signoff extract of layout/nenreg_core.py (263 and
+* 281 fF); they go once the extracted core replaces this schematic
+CWP VREFP_C VSS 263f
+CWM VREFM_C VSS 281f
 .ends nenreg_core

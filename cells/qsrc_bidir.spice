@@ -1,5 +1,5 @@
 * clean reference source, up and down; defaults for VREFP
-.subckt qsrc_bidir RAIL PK UP DN VDD VSS c_up=8.7f c_dn=12f
+.subckt qsrc_bidir RAIL PK UP DN VDD VSS c_up=4.5f c_dn=12.5f
 
 * up capacitor, bottom-plate boosted
 * A boosted packet C*(2*VDD - V) changes far less over the VDD corners at 0.95 V than C*(VDD - V).
@@ -16,12 +16,11 @@ XMxun top_u xu_n RAIL VSS sg13_lv_nmos w=0.3u l=0.13u
 XMxup top_u xu_b RAIL VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * up bottom plate driver
-* min W, 2 um L: slow fall of lift_b limits the top plate overshoot
-XMgn lift_b boost VSS VSS sg13_lv_nmos w=0.15u l=2u
-XMgp lift_b boost VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* stronger than the precharge switch, so the bottom plate moves little when the top returns to VDD
-XMbp bot_u lift_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMbn bot_u boost_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* A kit inverter lifts the bottom plate through 50 kohm, so it rises with a 0.5 ns time
+* constant and the top plate, already on RAIL, overshoots little. The earlier long-L pull-down
+* on a slowly falling gate was where whole-circuit runs stopped with a time step too small.
+Xlift lift boost_b VDD VSS sg13g2_inv_1
+XRlift lift bot_u VSS rhigh w=0.5u l=18.4u
 
 * up sequencer and boost latch
 Xenu en_ub PK UP VDD VSS sg13g2_nand2_1

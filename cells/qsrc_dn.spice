@@ -1,8 +1,8 @@
 * dirty VREFM source, down only
-.subckt qsrc_dn RAIL PK DN VDD VSS
+.subckt qsrc_dn RAIL PK DN VDD VSS c=1p
 
-* packet capacitor, 1 pF, shorted between packets
-XC top VSS cap_cmim w=25.82u l=25.82u
+* packet capacitor, 1 pF for VREFM, shorted between packets
+XC top VSS cap_cmim w={sqrt(c/1.5e-15)*1e-6} l={sqrt(c/1.5e-15)*1e-6}
 * wire estimate
 Cw_top top VSS 3f
 

@@ -6,7 +6,8 @@ from post.waves import MeasurementError, crossings, run_post, sample
 PERIOD_S = 20e-9
 BAND_V = 1.5e-3
 TAIL_SAMPLES = 20
-COLUMNS = ["phi2e", "vrefp_c", "vrefm_c", "pd", "vdd"]
+FIRING_CYCLES = 40
+COLUMNS = ["phi2e", "vrefp_c", "vrefm_c", "pd", "vdd", "upp", "dnp", "upm", "dnm"]
 
 
 def settle_cycle(cycles, values, band=BAND_V, tail=TAIL_SAMPLES):
@@ -24,6 +25,19 @@ def settle_cycle(cycles, values, band=BAND_V, tail=TAIL_SAMPLES):
     return cycles[last + 1], centre
 
 
+def first_firing(start, decisions, window=FIRING_CYCLES):
+    """First index from start on whose next window samples hold every decision at least once.
+
+    decisions is a list of boolean arrays (up and down of each clean loop), one entry a cycle.
+    A slow ramp that never turns either loop round never qualifies, so it returns None.
+    """
+    length = len(decisions[0])
+    for index in range(start, length - window + 1):
+        if all(np.any(kind[index:index + window]) for kind in decisions):
+            return index
+    return None
+
+
 def measure(waves, period=PERIOD_S):
     level = 0.5 * float(np.median(waves["vdd"]))
     releases = crossings(waves["time"], waves["pd"], level, "fall")
@@ -38,10 +52,18 @@ def measure(waves, period=PERIOD_S):
     cycle, centre = settle_cycle(cycles, values)
     if cycle is None:
         raise MeasurementError("the clean reference is still outside its band at the end of the record")
+    decisions = [sample(waves["time"], waves[name], instants) > level
+                 for name in ("upp", "dnp", "upm", "dnm")]
+    start = int(np.nonzero(cycles == cycle)[0][0])
+    fired = first_firing(start, decisions)
+    if fired is None:
+        raise MeasurementError(f"the clean loops do not fire both ways within {FIRING_CYCLES} "
+                               f"cycles of any point after cycle {cycle}")
     tail = values[-TAIL_SAMPLES:]
     before = values[-2 * TAIL_SAMPLES:-TAIL_SAMPLES]
     return {
-        "cycles": float(cycle),
+        "cycles": float(cycles[fired]),
+        "band_cycles": float(cycle),
         "final_mv": centre * 1e3,
         "drift_mv": (tail.mean() - before.mean()) * 1e3,
     }

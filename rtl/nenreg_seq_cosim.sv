@@ -3,7 +3,7 @@
 
 module nenreg_seq_cosim (
     input  logic [11:0] pins_in,
-    output logic [7:0]  pins_out
+    output logic [8:0]  pins_out
 );
 
   nenreg_seq sequencer (
@@ -16,7 +16,8 @@ module nenreg_seq_cosim (
       .amp        (pins_out[1]),
       .enc        (pins_out[2]),
       .charge     (pins_out[5:3]),
-      .short_rails(pins_out[7:6])
+      .short_rails(pins_out[7:6]),
+      .pull       (pins_out[8])
   );
 
 endmodule

@@ -3,7 +3,7 @@ qsrc block bench: packet charge, top-plate extremes and energy of every charge s
 .param vrail_p = 0.95 vrail_m = 0.25 vrail_c = 0.6
 .param pk_dirty_high = 15n pk_clean_high = 7.5n
 .csparam pk_dirty_high = {pk_dirty_high} pk_clean_high = {pk_clean_high}
-.param bidir_m_up = 5f bidir_m_dn = 51f
+.param bidir_m_up = 2.5f bidir_m_dn = 54f
 .param start_p = 10p start_m = 2p start_c = 0.5p
 
 * reservoir sides in um, one cap_cmim each
@@ -11,7 +11,7 @@ qsrc block bench: packet charge, top-plate extremes and energy of every charge s
 .csparam side_p = {side_p} side_m = {side_m} side_c = {side_c} side_clean = {side_clean} side_start = {side_start}
 
 * The dirty rails start 1.5 packets off their setpoints, so the three measured packets straddle them.
-.param start_up = {vrail_p-0.018} start_dn = {vrail_m+0.019}
+.param start_up = {vrail_p-0.018} start_dn = {vrail_m+0.019} start_pd = {vrail_p+0.017}
 
 * packet windows, 50 MHz
 Vpkd pkd0 0 pulse(0 {vdd} 5.95n 0.1n 0.1n {pk_dirty_high-0.1n} 20n)
@@ -45,6 +45,13 @@ Xres_dn rail_dn 0 cap_cmim w={side_m*1u} l={side_m*1u}
 Xdn rail_dn pkd hi vdd_dn 0 qsrc_dn
 Vset_dn set_dn 0 {start_dn}
 Sset_dn set_dn rail_dn hold 0 preset
+
+* start-up pull-down on VREFP, the down source with 0.35 pF
+Vdd_pd vdd_pd 0 {vdd}
+Xres_pd rail_pd 0 cap_cmim w={side_p*1u} l={side_p*1u}
+Xpd rail_pd pkd hi vdd_pd 0 qsrc_dn c=0.35p
+Vset_pd set_pd 0 {start_pd}
+Sset_pd set_pd rail_pd hold 0 preset
 
 * clean sources on VREFP: up, down, idle
 Vset_p set_p 0 {vrail_p}
@@ -135,12 +142,12 @@ Sset_sc2 set_c rail_sc2 hold 0 preset
 .control
 set num_threads=1
 save v(hi0) v(carea)
-save v(rail_up) v(rail_dn) v(rail_bpu) v(rail_bpd) v(rail_bpi) v(rail_bmu) v(rail_bmd) v(rail_bmi)
+save v(rail_up) v(rail_dn) v(rail_pd) v(rail_bpu) v(rail_bpd) v(rail_bpi) v(rail_bmu) v(rail_bmd) v(rail_bmi)
 save v(rail_vu) v(rail_vd) v(rail_sp0) v(rail_sp1) v(rail_sp2) v(rail_sp3)
 save v(rail_sm0) v(rail_sm1) v(rail_sc0) v(rail_sc2)
-save v(xup.top) v(xdn.top) v(xsp0.top) v(xsp2.top)
+save v(xup.top) v(xup.bot) v(xdn.top) v(xpd.top) v(xsp0.top) v(xsp2.top)
 save v(xbpu.top_u) v(xbpd.top_d) v(xbmu.top_u) v(xbmd.top_d) v(xvu.top_u) v(xvd.top_d)
-save i(vdd_up) i(vdd_dn) i(vdd_bpu) i(vdd_bpd) i(vdd_bpi) i(vdd_bmu) i(vdd_bmd) i(vdd_bmi)
+save i(vdd_up) i(vdd_dn) i(vdd_pd) i(vdd_bpu) i(vdd_bpd) i(vdd_bpi) i(vdd_bmu) i(vdd_bmd) i(vdd_bmi)
 save i(vdd_vu) i(vdd_vd) i(vdd_sp0)
 tran 50p 66n
 
@@ -154,6 +161,8 @@ let bidir_m_top_over_vdd_mv = 1000*(vecmax(v(xbmu.top_u)) - vdd_v)
 let bidir_m_top_under_vss_mv = -1000*vecmin(v(xbmu.top_u))
 echo "up_top_over_vdd_mv = $&up_top_over_vdd_mv"
 echo "up_top_under_vss_mv = $&up_top_under_vss_mv"
+let up_bot_over_vdd_mv = 1000*(vecmax(v(xup.bot)) - vdd_v)
+echo "up_bot_over_vdd_mv = $&up_bot_over_vdd_mv"
 echo "bidir_p_top_over_vdd_mv = $&bidir_p_top_over_vdd_mv"
 echo "bidir_p_top_under_vss_mv = $&bidir_p_top_under_vss_mv"
 echo "bidir_m_top_over_vdd_mv = $&bidir_m_top_over_vdd_mv"
@@ -162,6 +171,7 @@ echo "bidir_m_top_under_vss_mv = $&bidir_m_top_under_vss_mv"
 * charge drawn from each supply
 let e_up = integ(-i(vdd_up))
 let e_dn = integ(-i(vdd_dn))
+let e_pd = integ(-i(vdd_pd))
 let e_bpu = integ(-i(vdd_bpu))
 let e_bpd = integ(-i(vdd_bpd))
 let e_bpi = integ(-i(vdd_bpi))
@@ -205,6 +215,8 @@ let vcm_up_q_fc = 1e15*c_c*(v(rail_vu)[t3] - v(rail_vu)[t0])/3
 let vcm_dn_q_fc = 1e15*c_c*(v(rail_vd)[t0] - v(rail_vd)[t3])/3
 echo "up_q_fc = $&up_q_fc"
 echo "dn_q_fc = $&dn_q_fc"
+let pd_q_fc = 1e15*c_p*(v(rail_pd)[t0] - v(rail_pd)[t3])/3
+echo "pd_q_fc = $&pd_q_fc"
 echo "bidir_p_up_q_fc = $&bidir_p_up_q_fc"
 echo "bidir_p_dn_q_fc = $&bidir_p_dn_q_fc"
 echo "bidir_m_up_q_fc = $&bidir_m_up_q_fc"
@@ -237,6 +249,8 @@ let up_rail_mv = 500*(v(rail_up)[t0] + v(rail_up)[t3])
 let dn_rail_mv = 500*(v(rail_dn)[t0] + v(rail_dn)[t3])
 echo "up_rail_mv = $&up_rail_mv"
 echo "dn_rail_mv = $&dn_rail_mv"
+let pd_rail_mv = 500*(v(rail_pd)[t0] + v(rail_pd)[t3])
+echo "pd_rail_mv = $&pd_rail_mv"
 
 * settling left at the end of the first window and of the following precharge, mV
 let up_xfer_residue_mv = 1000*(v(xup.top)[dirty_end] - v(rail_up)[dirty_end])
@@ -256,6 +270,10 @@ echo "up_xfer_residue_mv = $&up_xfer_residue_mv"
 echo "up_pre_residue_mv = $&up_pre_residue_mv"
 echo "dn_xfer_residue_mv = $&dn_xfer_residue_mv"
 echo "dn_pre_residue_mv = $&dn_pre_residue_mv"
+let pd_xfer_residue_mv = 1000*(v(rail_pd)[dirty_end] - v(xpd.top)[dirty_end])
+let pd_pre_residue_mv = 1000*v(xpd.top)[pre_end]
+echo "pd_xfer_residue_mv = $&pd_xfer_residue_mv"
+echo "pd_pre_residue_mv = $&pd_pre_residue_mv"
 echo "start_p_q0_xfer_residue_mv = $&start_p_q0_xfer_residue_mv"
 echo "start_p_q060_xfer_residue_mv = $&start_p_q060_xfer_residue_mv"
 echo "start_p_pre_residue_mv = $&start_p_pre_residue_mv"
@@ -279,6 +297,8 @@ let vcm_dn_e_fj = 1e15*vdd_v*(e_vd[t3] - e_vd[t0])/3
 let start_p_e0_fj = 1e15*vdd_v*(e_sp0[t1] - e_sp0[t0])
 echo "up_e_fj = $&up_e_fj"
 echo "dn_e_fj = $&dn_e_fj"
+let pd_e_fj = 1e15*vdd_v*(e_pd[t3] - e_pd[t0])/3
+echo "pd_e_fj = $&pd_e_fj"
 echo "bidir_p_up_e_fj = $&bidir_p_up_e_fj"
 echo "bidir_p_dn_e_fj = $&bidir_p_dn_e_fj"
 echo "bidir_p_idle_e_fj = $&bidir_p_idle_e_fj"
