@@ -4,9 +4,14 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG = signoff/nenreg.toml
 VVP = build/nenreg_seq.vvp
+PYTHON_EXE ?= python3
+CORE_GDS = build/gds/nenreg_core.gds
+CORE_LVS = build/layout/nenreg_core.spice
+CORE_CELLS = cells/nenreg_core.spice cells/cmp_latch_n.spice cells/cmp_latch_p.spice \
+  cells/cmp_hold.spice cells/qsrc_bidir.spice cells/xover_bank.spice
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all deps clean-bench rtl codes seq-bench test check signoff bench crossed profile distclean
+.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed profile distclean
 
 all: clean-bench
 
@@ -20,18 +25,33 @@ $(VVP): $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s nenreg_seq_cosim $(RTL)
 
+# drawn core: layout, and the LVS reference without wire estimates
+core: $(CORE_GDS) $(CORE_LVS)
+
+$(CORE_GDS): layout/nenreg_core.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/nenreg_core.py $@
+
+$(CORE_LVS): layout/lvs_netlist.py $(CORE_CELLS)
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/lvs_netlist.py $@
+
+core-png: $(CORE_GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \
+	  -rd gds=$(CORE_GDS) -rd png=doc/nenreg_core.png
+
 codes:
 	$(PYTHON) tests/cases/gen_codes.py
 	git diff --exit-code tests/cases
 
 # the clean bench at the typical corner, no mismatch samples
-clean-bench: deps $(VVP)
+clean-bench: deps $(VVP) core
 	$(SIGNOFF) sim $(CONFIG) clean --corner tt --samples 0
 
 # one bench at one corner while designing: make bench BENCH=dirty CORNER=ss_cold
 BENCH ?= clean
 CORNER ?= tt
-bench: deps $(VVP)
+bench: deps $(VVP) core
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # a block bench at the crossed corners, outside CI: make crossed BENCH=qsrc
@@ -40,7 +60,7 @@ crossed: deps $(VVP)
 	$(SIGNOFF) sim benches/crossed.toml $(BENCH) --corner $(CROSSED) --out build/crossed/$(BENCH)
 
 # simulation cost: 22 cycles of the whole circuit at tt, eight runs side by side
-profile: $(VVP)
+profile: $(VVP) core
 	@mkdir -p build/profile
 	@for run in 1 2 3 4 5 6 7 8; do \
 	  $(SIGNOFF) sim $(CONFIG) profile --corner tt --out build/profile/$$run > build/profile/$$run.log 2>&1 & \
@@ -65,7 +85,7 @@ seq-bench:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VVP)
+signoff: $(VVP) core
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -3,13 +3,18 @@
 + PHI2 XO CKC PKC RST SHORTP SHORTM VDD VSS
 
 * clean VREFP loop
-XCMPP VREFP_C VSETP_C CKC RST abovep belowp VDD VSS cmp_clean_n
+* The integrating-preamplifier comparators do not yet hold a constant input's decision from
+* cycle to cycle, so each clean loop decides with its dirty loop's StrongARM for now and holds
+* the result through idle cycles.
+XCMPP VREFP_C VSETP_C CKC rawap rawbp VDD VSS cmp_latch_n
+XHLDP rawap rawbp RST abovep belowp VDD VSS cmp_hold
 XSRCP VREFP_C PKC belowp abovep VDD VSS qsrc_bidir
 * 100 pF: 16 units of 64.55 um square, as drawn
 XCRP VREFP_C VSS cap_cmim w=64.55u l=64.55u m=16
 
 * clean VREFM loop
-XCMPM VREFM_C VSETM_C CKC RST abovem belowm VDD VSS cmp_clean_p
+XCMPM VREFM_C VSETM_C CKC rawam rawbm VDD VSS cmp_latch_p
+XHLDM rawam rawbm RST abovem belowm VDD VSS cmp_hold
 XSRCM VREFM_C PKC belowm abovem VDD VSS qsrc_bidir c_up=2.5f c_dn=54f
 XCRM VREFM_C VSS cap_cmim w=64.55u l=64.55u m=16
 
@@ -28,8 +33,8 @@ XSMI shortmb SHORTM VDD VSS sg13g2_inv_2
 XSMN VREFM_C SHORTM VREFM_D VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XSMP VREFM_C shortmb VREFM_D VDD sg13_lv_pmos w=80u l=0.13u ng=16
 
-* wire loads of the drawn core so far, from signoff extract of layout/nenreg_core.py (263 and
-* 281 fF); they go once the extracted core replaces this schematic
-CWP VREFP_C VSS 263f
-CWM VREFM_C VSS 281f
+* wire loads of the drawn core, from signoff extract of layout/nenreg_core.py (272 and 291 fF);
+* they go once the extracted core replaces this schematic
+CWP VREFP_C VSS 272f
+CWM VREFM_C VSS 291f
 .ends nenreg_core
