@@ -11,7 +11,7 @@ CORE_CELLS = cells/nenreg_core.spice cells/cmp_latch_n.spice cells/cmp_latch_p.s
   cells/cmp_hold.spice cells/qsrc_bidir.spice cells/xover_bank.spice
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed profile distclean
+.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed profile sine extracted distclean
 
 all: clean-bench
 
@@ -53,6 +53,14 @@ BENCH ?= clean
 CORNER ?= tt
 bench: deps $(VVP) core
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# the clean bench on a full-scale sine just under Nyquist, outside CI
+sine: deps $(VVP) core
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt --samples 0 --out build/sine
+
+# the clean bench at tt on the extracted core, outside CI
+extracted: deps $(VVP) core
+	$(SIGNOFF) sim benches/extracted.toml clean --corner tt --samples 0 --out build/extracted
 
 # a block bench at the crossed corners, outside CI: make crossed BENCH=qsrc
 CROSSED = ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs

@@ -15,7 +15,7 @@ VDEC0 dec0_s 0 0
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=14
 save vrefp_c vrefm_c
 tran 0.1n 440n 0 1n uic
 rusage all

@@ -50,9 +50,12 @@ Vcp xdut.xota.cmc xdut.xota.abp dc 0 ac 0
 Vcn xdut.xota.cmc xdut.xota.abn dc 0 ac 0
 Ic 0 xdut.xota.cmc dc 0 ac 0
 
+* bias line, current injected at the IBIAS pin
+Ibl 0 ib dc 0 ac 0
+
 .control
 set num_threads=1
-save voutp voutn xdut.tp xdut.fbp xdut.fbn xdut.xota.cmc xdut.xota.abp i(vdp) i(vdn) i(vcp) i(vcn) i(vdd)
+save ib voutp voutn xdut.tp xdut.fbp xdut.fbn xdut.xota.cmc xdut.xota.abp i(vdp) i(vdn) i(vcp) i(vcn) i(vdd)
 op
 let idd = -i(vdd)*1e6
 let vout = v(voutp)
@@ -62,6 +65,8 @@ echo "ota_idd_ua = $&idd"
 echo "vout_op_v = $&vout"
 echo "vtop_op_v = $&vtop"
 echo "cmc_op_v = $&vcmc"
+let vbias = v(ib)
+echo "ibias_op_v = $&vbias"
 
 alter vdp acmag=1
 alter vdn acmag=1
@@ -90,8 +95,27 @@ let si = i(vcp) + i(vcn)
 let ti = si/(1 - si)
 let tcm = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 
+* bias line impedance: DC resistance, capacitance at 1 GHz and the -3 dB frequency
+alter ic acmag=0
+alter ibl acmag=1
+ac dec 20 1k 10g
+let zb = abs(v(ib))
+let fb = real(frequency)
+let bias_r_kohm = zb[0]/1e3
+let k = 0
+while zb[k] > zb[0]/sqrt(2)
+  let k = k + 1
+end
+let bias_pole_mhz = fb[k]/1e6
+let k = length(fb) - 21
+let bias_cap_pf = 1e12/(2*pi*fb[k]*zb[k])
+echo "bias_r_kohm = $&bias_r_kohm"
+echo "bias_pole_mhz = $&bias_pole_mhz"
+echo "bias_cap_pf = $&bias_cap_pf"
+alter ibl acmag=0
+
 let t_ota = ac2.tdm
-let t_cmfb = tcm
+let t_cmfb = ac4.tcm
 
 * unity-gain crossing found by hand, so a loop without one prints a failing value
 foreach loop 0 1

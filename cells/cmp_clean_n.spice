@@ -1,57 +1,70 @@
-* Double-tail comparator with integrating NMOS preamplifier, for the clean VREFP loop
+* Dynamic-bias NMOS preamplifier and StrongARM latch, for the clean VREFP loop
 .subckt cmp_clean_n INP INN CK RST OUTP OUTN VDD VSS
 
-* input isolation
-* The preamplifier's gate charge lands on 1.2 pF per input as common mode, so the
-* 2 pF setpoint pin does not move against the reservoir during integration.
-XRinp INP ip VSS rppd w=1u l=3.8u
-XRinn INN in VSS rppd w=1u l=3.8u
+* input isolation, about 5 kohm onto 1.2 pF per input
+* The pair's gate charge lands on the 1.2 pF as common mode and only a small part
+* of it reaches the 2 pF setpoint pin within the decision.
+XRinp INP ip VSS rppd w=1u l=19u
+XRinn INN in VSS rppd w=1u l=19u
 XCinp VSS ip VSS VSS sg13_lv_nmos w=10u l=10u
 XCinn VSS in VSS VSS sg13_lv_nmos w=10u l=10u
 
+* preamplifier clock, high from CK rising until the latch has decided
+* Ending the integration at the decision returns the pair's gate charge within
+* about a nanosecond of drawing it, so the setpoint's 1 kohm and 2 pF see a short
+* doublet that has died out by the next decision, instead of a kick and a return
+* 9 ns apart.
 XIckb ckb CK VDD VSS sg13g2_inv_1
+XIpa pa ckb lat_p lat_n VDD VSS sg13g2_nor3_1
+XIpab pab pa VDD VSS sg13g2_inv_1
 
-* decision detect, one NOR for each job so both latch nodes see the same load
-XIrun run lat_p lat_n VDD VSS sg13g2_nor2_1
-XIhold hold lat_n lat_p VDD VSS sg13g2_nor2_1
+* input pair, 32 um2 for about 1 mV of offset, wide for weak inversion
+XMinp dip ip cs VSS sg13_lv_nmos w=64u l=0.5u ng=16
+XMinn din in cs VSS sg13_lv_nmos w=64u l=0.5u ng=16
 
-* preamplifier tail, current-limited and cut once the latch has decided
-XMtail cs CK tk VSS sg13_lv_nmos w=2u l=0.5u
-XMstop tk run VSS VSS sg13_lv_nmos w=2u l=0.13u
+* integrating nodes, precharged to VDD
+XCip dip VSS cap_cmim w=6u l=6u
+XCin din VSS cap_cmim w=6u l=6u
+XMrp dip pa VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMrn din pa VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* source node held at VDD in reset
-* Left floating it creeps back towards the inputs over tens of ns, and the gate
-* charge taken at the next turn-on, so the trip point, would depend on how long
-* the clock has been idle.
-XMrcs cs CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* dynamic tail
+* The pair charges ct from VSS until its own gate drive runs out, so the charge per
+* decision is bounded by the capacitor ratio. The source node is held at VDD in
+* reset, which keeps the pair off.
+XMrcs cs pa VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMtail cs pa ct VSS sg13_lv_nmos w=4u l=0.13u
+XCt ct VSS cap_cmim w=11u l=11u
+XMrct ct pab VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* input pair, wide for weak inversion
-XMinp dip ip cs VSS sg13_lv_nmos w=32u l=0.5u ng=8
-XMinn din in cs VSS sg13_lv_nmos w=32u l=0.5u ng=8
+* latch clock, about 0.7 ns after CK, once the preamplifier has built most of its gain
+XDck1 ckm CK VDD VSS sg13g2_dlygate4sd3_1
+XDck2 ckd ckm VDD VSS sg13g2_dlygate4sd3_1
 
-* integration capacitors and precharge to VDD
-XCip dip VSS cap_cmim w=8u l=8u
-XCin din VSS cap_cmim w=8u l=8u
-XMrp dip CK VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMrn din CK VDD VDD sg13_lv_pmos w=1u l=0.13u
+* StrongARM latch on the integrating nodes
+* Its pair sits near VDD, far inside its own headroom, and its offset is divided
+* by the preamplifier's gain.
+XMt2 ts ckd VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMsp xp din ts VSS sg13_lv_nmos w=4u l=0.5u
+XMsn xn dip ts VSS sg13_lv_nmos w=4u l=0.5u
+XMnp sa_p sa_n xp VSS sg13_lv_nmos w=1u l=0.13u
+XMnn sa_n sa_p xn VSS sg13_lv_nmos w=1u l=0.13u
+XMpp sa_p sa_n VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMpn sa_n sa_p VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMrxp xp ckd VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMrxn xn ckd VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMrsp sa_p ckd VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMrsn sa_n ckd VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
-* second stage, released when dip or din has fallen far enough
-* The release devices are kept small because their own gate coupling pulls
-* the latch the wrong way.
-XMt2 lt ckb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMlpp lat_p lat_n lt VDD sg13_lv_pmos w=2u l=0.13u
-XMlpn lat_n lat_p lt VDD sg13_lv_pmos w=2u l=0.13u
-XMlnp lat_p lat_n VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMlnn lat_n lat_p VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMrlp lat_p dip rl VSS sg13_lv_nmos w=0.5u l=0.5u
-XMrln lat_n din rl VSS sg13_lv_nmos w=0.5u l=0.5u
-XMrlk rl hold VSS VSS sg13_lv_nmos w=2u l=0.13u
+* lat_p rises when INP is above INN
+XIlp lat_p sa_p VDD VSS sg13g2_inv_1
+XIln lat_n sa_n VDD VSS sg13g2_inv_1
 
 * output latches, held through any number of idle cycles, cleared by RST
-XSsp sp lat_p qp VDD VSS sg13g2_nor2_1
-XSqp qp lat_n RST sp VDD VSS sg13g2_nor3_1
-XSsn sn lat_n qn VDD VSS sg13g2_nor2_1
-XSqn qn lat_p RST sn VDD VSS sg13g2_nor3_1
-XOp OUTP sp RST VDD VSS sg13g2_nor2_2
-XOn OUTN sn RST VDD VSS sg13g2_nor2_2
+XSp up lat_p vp VDD VSS sg13g2_nor2_1
+XSpb vp up lat_n RST VDD VSS sg13g2_nor3_1
+XSn un lat_n vn VDD VSS sg13g2_nor2_1
+XSnb vn un lat_p RST VDD VSS sg13g2_nor3_1
+XOp OUTP up VDD VSS sg13g2_inv_2
+XOn OUTN un VDD VSS sg13g2_inv_2
 .ends cmp_clean_n

@@ -1,63 +1,72 @@
-* Double-tail comparator with integrating PMOS preamplifier, for the clean VREFM loop
+* Dynamic-bias PMOS preamplifier and StrongARM latch, for the clean VREFM loop
 .subckt cmp_clean_p INP INN CK RST OUTP OUTN VDD VSS
 
-* input isolation
-* The preamplifier's gate charge lands on 1.2 pF per input as common mode, so the
-* 2 pF setpoint pin does not move against the reservoir during integration.
-XRinp INP ip VDD rppd w=1u l=3.8u
-XRinn INN in VDD rppd w=1u l=3.8u
+* input isolation, about 5 kohm onto 1.2 pF per input
+* The pair's gate charge lands on the 1.2 pF as common mode and only a small part
+* of it reaches the 2 pF setpoint pin within the decision.
+XRinp INP ip VDD rppd w=1u l=19u
+XRinn INN in VDD rppd w=1u l=19u
 XCinp VDD ip VDD VDD sg13_lv_pmos w=10u l=10u
 XCinn VDD in VDD VDD sg13_lv_pmos w=10u l=10u
 
 XIckb ckb CK VDD VSS sg13g2_inv_1
 
-* decision detect, one NOR for each job so both latch nodes see the same load
-XIrun run lat_p lat_n VDD VSS sg13g2_nor2_1
-XIhold hold lat_n lat_p VDD VSS sg13g2_nor2_1
-XIrunb runb run VDD VSS sg13g2_inv_1
-XIholdb holdb hold VDD VSS sg13g2_inv_1
+* preamplifier clock, high from CK rising until the latch has decided
+* Ending the integration at the decision returns the pair's gate charge within
+* about a nanosecond of drawing it, so the setpoint's 1 kohm and 2 pF see a short
+* doublet that has died out by the next decision.
+XIpab pab CK lat_pb lat_nb VDD VSS sg13g2_nand3_1
+XIpa pa pab VDD VSS sg13g2_inv_1
 
-* preamplifier tail, current-limited and cut once the latch has decided
-XMstop tk runb VDD VDD sg13_lv_pmos w=4u l=0.13u
-XMtail cs ckb tk VDD sg13_lv_pmos w=4u l=0.3u
+* input pair, 24 um2 for 0.6 mV of offset, wide for weak inversion
+XMinp dip ip cs VDD sg13_lv_pmos w=48u l=0.5u ng=12
+XMinn din in cs VDD sg13_lv_pmos w=48u l=0.5u ng=12
 
-* source node held at VSS in reset
-* Left floating it creeps back towards the inputs over tens of ns, and the gate
-* charge taken at the next turn-on, so the trip point, would depend on how long
-* the clock has been idle.
-XMrcs cs ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* integrating nodes, precharged to VSS
+XCip dip VSS cap_cmim w=6u l=6u
+XCin din VSS cap_cmim w=6u l=6u
+XMrp dip pab VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrn din pab VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* input pair, wide for weak inversion
-XMinp dip ip cs VDD sg13_lv_pmos w=96u l=0.3u ng=16
-XMinn din in cs VDD sg13_lv_pmos w=96u l=0.3u ng=16
+* dynamic tail
+* The pair discharges ct from VDD until its own gate drive runs out, so the charge
+* per decision is bounded by the capacitor ratio. The source node is held at VSS in
+* reset, which keeps the pair off.
+XMrcs cs pab VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMtail cs pab ct VDD sg13_lv_pmos w=8u l=0.13u
+XCt ct VSS cap_cmim w=14u l=14u
+XMrct ct pa VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* integration capacitors and precharge to VSS
-XCip dip VSS cap_cmim w=8u l=8u
-XCin din VSS cap_cmim w=8u l=8u
-XMrp dip ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMrn din ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* latch clock, low from about 0.7 ns after CK rises, once the preamplifier has
+* built most of its gain
+XDck1 ckm ckb VDD VSS sg13g2_dlygate4sd3_1
+XDck2 ckdb ckm VDD VSS sg13g2_dlygate4sd3_1
 
-* second stage, released when dip or din has risen far enough
-* The release devices are kept small because their own gate coupling pulls
-* the latch the wrong way.
-XMt2 lt CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMlpa la lb VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMlpb lb la VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMlna la lb lt VSS sg13_lv_nmos w=2u l=0.13u
-XMlnb lb la lt VSS sg13_lv_nmos w=2u l=0.13u
-XMrla la din rl VDD sg13_lv_pmos w=0.5u l=0.13u
-XMrlb lb dip rl VDD sg13_lv_pmos w=0.5u l=0.13u
-XMrlk rl holdb VDD VDD sg13_lv_pmos w=2u l=0.13u
+* StrongARM latch on the integrating nodes
+* Its pair sits near VSS, far inside its own headroom, and its offset is divided
+* by the preamplifier's gain.
+XMt2 ts ckdb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMsp xp dip ts VDD sg13_lv_pmos w=4u l=0.5u
+XMsn xn din ts VDD sg13_lv_pmos w=4u l=0.5u
+XMpp sa_p sa_n xp VDD sg13_lv_pmos w=1u l=0.13u
+XMpn sa_n sa_p xn VDD sg13_lv_pmos w=1u l=0.13u
+XMnp sa_p sa_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMnn sa_n sa_p VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMrxp xp ckdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMrxn xn ckdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMrsp sa_p ckdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMrsn sa_n ckdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* la falls when INP is above INN
-XIlp lat_p la VDD VSS sg13g2_inv_1
-XIln lat_n lb VDD VSS sg13g2_inv_1
+* lat_pb falls when INP is above INN
+XIlp lat_pb sa_p VDD VSS sg13g2_inv_1
+XIln lat_nb sa_n VDD VSS sg13g2_inv_1
 
 * output latches, held through any number of idle cycles, cleared by RST
-XSsp sp lat_p qp VDD VSS sg13g2_nor2_1
-XSqp qp lat_n RST sp VDD VSS sg13g2_nor3_1
-XSsn sn lat_n qn VDD VSS sg13g2_nor2_1
-XSqn qn lat_p RST sn VDD VSS sg13g2_nor3_1
-XOp OUTP sp RST VDD VSS sg13g2_nor2_2
-XOn OUTN sn RST VDD VSS sg13g2_nor2_2
+XIrstb rstb RST VDD VSS sg13g2_inv_1
+XSp up lat_pb vp VDD VSS sg13g2_nand2_1
+XSpb vp up lat_nb rstb VDD VSS sg13g2_nand3_1
+XSn un lat_nb vn VDD VSS sg13g2_nand2_1
+XSnb vn un lat_pb rstb VDD VSS sg13g2_nand3_1
+XOp OUTP vp VDD VSS sg13g2_inv_2
+XOn OUTN vn VDD VSS sg13g2_inv_2
 .ends cmp_clean_p

@@ -14,8 +14,8 @@ XMipn VINP PHI1 BPP VSS sg13_lv_nmos w=18u l=0.13u ng=6 m=1 $ wide for mid-rail 
 XMipp VINP PHI1B BPP VDDA sg13_lv_pmos w=36u l=0.13u ng=6 m=1 $ wide for mid-rail tracking at ss_cold
 XMifn VINP PHI1 FBP VSS sg13_lv_nmos w=18u l=0.13u ng=6 m=1 $ wide for mid-rail tracking at ss_cold
 XMifp VINP PHI1B FBP VDDA sg13_lv_pmos w=36u l=0.13u ng=6 m=1 $ wide for mid-rail tracking at ss_cold
-XMtpn TP PHI1E VINCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ small for low charge injection
-XMtpp TP PHI1EB VINCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ small for low charge injection
+XMtpn TP PHI1E VINCM VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1 $ 2u left the plates 2.7 mV apart after phi1 at ss_cold
+XMtpp TP PHI1EB VINCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ helps only at ff_hot, where VINCM is highest
 XMfpn FBP PHI2 VOUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1 $ inside the loop, low Ron
 XMfpp FBP PHI2B VOUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=2 m=1 $ inside the loop, low Ron
 Cw_tp TP VSS 3f $ wire estimate
@@ -27,8 +27,8 @@ XMinn VINN PHI1 BPN VSS sg13_lv_nmos w=18u l=0.13u ng=6 m=1 $ wide for mid-rail 
 XMinp VINN PHI1B BPN VDDA sg13_lv_pmos w=36u l=0.13u ng=6 m=1 $ wide for mid-rail tracking at ss_cold
 XMifnn VINN PHI1 FBN VSS sg13_lv_nmos w=18u l=0.13u ng=6 m=1 $ wide for mid-rail tracking at ss_cold
 XMifnp VINN PHI1B FBN VDDA sg13_lv_pmos w=36u l=0.13u ng=6 m=1 $ wide for mid-rail tracking at ss_cold
-XMtnn TN PHI1E VINCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ small for low charge injection
-XMtnp TN PHI1EB VINCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ small for low charge injection
+XMtnn TN PHI1E VINCM VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1 $ 2u left the plates 2.7 mV apart after phi1 at ss_cold
+XMtnp TN PHI1EB VINCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ helps only at ff_hot, where VINCM is highest
 XMfnn FBN PHI2 VOUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1 $ inside the loop, low Ron
 XMfnp FBN PHI2B VOUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=2 m=1 $ inside the loop, low Ron
 Cw_tn TN VSS 3f $ wire estimate

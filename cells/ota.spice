@@ -3,6 +3,11 @@
 
 * bias
 XMb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1 $ 20 uA diode from the IBIAS pin
+* The bias pin gets 2.6 pF of gate capacitance on the diode's joined gate and drain, a single
+* pole near 18 MHz that also filters kicks from the mirror drains. An ideal source into the bare
+* diode node stopped a mismatch run with a time step too small. A resistor between drain and
+* gate would add a second pole and ringing.
+XMcb VSS IBIAS VSS VSS sg13_lv_nmos w=50u l=5u ng=10 m=1 $ MOS capacitor, S/D/B on VSS
 XMb1 VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1 $ 1:1, feeds the PMOS reference
 XMbp VBP VBP VDDA VDDA sg13_lv_pmos w=6u l=0.3u ng=1 m=1 $ PMOS reference, unit of tail and loads
 XMb2 VBC VBP VDDA VDDA sg13_lv_pmos w=3u l=0.3u ng=1 m=1 $ 10 uA into the cascode bias
@@ -40,10 +45,15 @@ XRza ZA OUTP VSS rppd w=1u l=1.5u $ zero into the left half plane
 XRzb ZB OUTN VSS rppd w=1u l=1.5u $ zero into the left half plane
 
 * reset of both stages during sampling
-XMxn XA PHI1 XB VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ min L
-XMxp XA PHI1B XB VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ min L
-XMrn OUTP PHI1 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ min L
-XMrp OUTP PHI1B OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ min L
+* Both shorts sit near mid-rail, where at ss_cold either half is barely on, and the Miller
+* capacitors multiply their resistance. At ss_cold 2u/4u let about 0.5 V of output difference
+* survive phi1, so the next amplify phase started from the previous residue, and these widths
+* leave about 0.2 V. Wider switches inject more common-mode charge, which the slow CMFB carries
+* past XO, and they raised the crossover charge at tt.
+XMxn XA PHI1 XB VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1 $ see above
+XMxp XA PHI1B XB VDDA sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ see above
+XMrn OUTP PHI1 OUTN VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1 $ see above
+XMrp OUTP PHI1B OUTN VDDA sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ see above
 
 * CMFB bank A, senses in PHI2
 XCap ATP ABP cap_cmim w=8.165u l=8.165u $ 100 fF

@@ -14,16 +14,13 @@ XMpre top pre_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XMxf top xf_b RAIL VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
 * bottom plate driver
-* The pull-up gate is discharged through a weak long NMOS, so the bottom plate rises in
-* about 1 ns and the top plate, held by the transfer switch, stays close to RAIL.
-* min W, 2 um L: slow fall of lift_b
-XMgn lift_b boost VSS VSS sg13_lv_nmos w=0.15u l=2u
-* min size: fast turn-off of the pull-up
-XMgp lift_b boost VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* as wide as the precharge switch, so the bottom plate moves little when the top returns to VDD
-XMbp bot lift_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-* pull-down, its speed does not matter because the top plate is then held at VDD
-XMbn bot boost_b VSS VSS sg13_lv_nmos w=1u l=0.13u
+* A kit inverter lifts the bottom plate through 2 kohm of rppd, a time constant near 0.5 ns,
+* while the transfer switch holds the top plate on RAIL. A long-L pull-down on a slowly falling
+* gate drove it before, and whole-circuit runs stopped there with a time step too small.
+* When the precharge returns the top plate to VDD, the bottom plate briefly rises VDD - RAIL
+* above VDD. Only the resistor and the capacitor see it.
+Xlift lift boost_b VDD VSS sg13g2_inv_4
+XRlift lift bot VSS rppd w=1u l=7.5u
 
 * switch sequencer
 Xen en_b PK UP VDD VSS sg13g2_nand2_1

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and fix. Figures are from the
-block benches named, on the schematic, unless a note says otherwise.
+Failures met while building the design, each with its cause and fix. Figures are from the
+block benches named, on the schematic, unless a note says otherwise. Three recorded attempts on
+a row that is still unmet are listed under its own heading.
 
 Simulation
 ----------
@@ -14,13 +15,21 @@ Whole-circuit runs crawled at a 20 ps step
 
 XSPICE tightened the time step for the whole circuit
    With any A device in the netlist ngspice lowers ``trtol`` from 7 to 1, which tripled the
-   points of a cycle. The decks set ``xtrtol``, the override that ngspice reads, to 20. The
-   switched-capacitor charges that the rows measure are end-of-phase values, which a looser
-   truncation limit hardly moves.
+   points of a cycle. The decks set ``xtrtol``, the override that ngspice reads, back to 7.
+   Looser values (14 and 20) stopped whole-circuit runs with a time step too small, see below.
 
 ``reltol=1e-4`` doubled the cost of every cycle
    The phase generator alone took 3,084 points for 100 ns at ``reltol=1e-4`` and 1,185 at
    ``1e-3``. All runs use ``1e-3``.
+
+Eleven delay cells set a third of every cycle's time points
+   A profile of 22 cycles of the clean deck at tt (``profile`` bench) took 389 CPU-seconds,
+   5,329 accepted and 1,984 rejected points and 33,654 Newton iterations, 89% of it in device
+   evaluation. The phase generator alone takes 237 points a cycle in its own bench. XO now
+   comes from four ``sg13g2_dlygate4sd3_1`` each loaded with a 2.7/2.7 um NMOS and PMOS gate,
+   4.04 ns at tt, 5.77 ns at ss_cold and 3.08 ns at ff_hot, and the phase generator's bench
+   dropped from 1,184 to 956 points. The same profile then took 284 CPU-seconds. The gate loads
+   cost about 25 uW at tt.
 
 Open: time step too small at ss_cold in the clean bench
    The clean bench at ss_cold stopped at 1.525 us (cycle 76), about 1 ns into the clean packet
@@ -45,14 +54,12 @@ Warm start began 15 mV low
    own series node took the ``.ic`` instead of the plate. The warm-start decks now set the
    capacitor nodes, the rails, the setpoint pins and the comparator filters together.
 
-``trtol=20`` stopped with a time step too small
+``xtrtol=20`` stopped with a time step too small
    Several whole-circuit runs failed to converge, always at a packet edge, about 2.6 ns into
    phi2 or 1 ns into the clean packet window (355 ns into the clean bench at ss_cold, 155 ns into
    the start-up bench at tt). With trapezoidal integration the ss_cold case failed even with a
-   1 Tohm shunt on every node. Gear integration with the same shunt (``rshunt=1e12``, which
-   leaks 0.02 fC a cycle from a clean rail) passed it, so the runs use ``method=gear``,
-   ``reltol=1e-3``, ``rshunt=1e12`` and ``xtrtol=20``. ``xtrtol=7`` also converged, at about
-   twice the cost.
+   1 Tohm shunt on every node. The runs use ``method=gear``, ``reltol=1e-3`` and ``xtrtol=7``,
+   with no shunt.
 
 Top level
 ---------
@@ -86,6 +93,18 @@ The sequencer stepped twice on every clock edge
 Inputs of ``d_cosim`` arrived bit-reversed
    Icarus's shim maps the first node of a port list to the vector's most significant bit.
    The node lists in ``cells/nenreg.spice`` are written MSB first.
+
+A warm rail ran its charger
+   The dirty comparators decide after the first slewing draw, so a reservoir preset at its
+   setpoint read about 1 mV low and one 18 to 26 mV charger packet went into the shorted pair.
+   A charger now starts only after eight belows in a row, which a rail within a few dirty steps
+   of its setpoint never gives, and stops for good at its first above.
+
+A dark start kept the VREFP short closed
+   With D = 0 nothing draws from VREFP, so after the charger's overshoot the dirty comparator
+   never reported below and the short never opened. While VREFP is shorted, each above now
+   fires a 0.35 pF packet to VSS (``qsrc_dn`` with ``c=0.35p``, about -1.7 mV on the shorted
+   130 pF), so a below follows and the short opens.
 
 Comparators
 -----------
@@ -127,11 +146,43 @@ Open: ``cmp_clean_p`` trip point drifts between decisions at tt and ff_hot
    found, the core's VREFM loop decides with ``cmp_latch_p`` and holds the decision in two NOR
    latches.
 
-Open: ``cmp_latch_n`` offset
-   Ten seeds of ``mos_tt_mismatch`` in a block run outside the sign-off tool gave a mean of
-   -1.97 mV and a sigma of about 13.9 mV, against the 3 mV that the dirty mean-error budget
-   assumes. A bare StrongARM without the input network scattered by about 10 mV too, so the
-   minimum-length reset and latch devices are suspected rather than the input pair.
+Dirty StrongARMs scattered by 9 to 12 mV
+   A trip-point search through the real source impedances (``cmp_trip`` bench, one decision a
+   step) over 16 samples at tt gave sigmas of 8.6 mV for ``cmp_latch_n`` at 0.95 V and 12 mV
+   for ``cmp_latch_p``. Turning mismatch off device by device (``mm_ok=0`` on a scratch copy)
+   showed the latch alone giving 9 mV: at a 0.95 V input the pair runs in strong inversion
+   behind a switch tail, so it has a gain of about one ahead of the latch, and the 0.13 um
+   latch devices add length mismatch. A 4/0.5 um tail keeps the pair near weak inversion, and
+   16/0.26 um latch devices and a 24/0.5 um pair (16/0.5 um PMOS) bring the sigmas to 2.97 and
+   2.61 mV. The VCM comparator has no offset budget and keeps the small sizes, which saves
+   about 28 uW.
+
+Charge dummies of the dirty StrongARMs cost 300 fJ a decision
+   Dropping them saved energy but moved the mean trip points by +8 mV (VREFP) and -7 mV
+   (VREFM), because the pair's returned channel charge no longer settles before the next
+   decision. They stay.
+
+Trip search stopped with a time step too small
+   A bisection that ends on the trip point leaves the latch metastable at the first clock
+   edge, and a 100 ohm clock source with 100 ps edges into three comparators then stopped
+   ngspice. The bench clock now comes through a kit buffer, and the search stops at 78 uV.
+
+Crossover bank
+--------------
+
+Crossover pushed 11 to 19 fC into VREFP_C
+   The dirty PMOS switch's channel and overlap charge landed on the floating bottom plate and
+   reached the clean rail when the clean switch closed, and the VREFM clean dummy was clocked
+   a gate ahead of its switch, so its two edges cancelled. Each dirty switch now has a dummy
+   that closes on the floating plate after the switch has cut off, and every dummy's gate is
+   the inverse of its own switch's. The clean switch closes two gates later but opens as early
+   as before. The ``xover`` bench reads at most 0.95 fC into VREFP_C and 1.87 fC into VREFM_C
+   over tt, ss_cold and ff_hot.
+
+A settled zero residue could not see an early XO
+   With no residue the OTA does not slew, so an XO 1 ns into phi2 read only 4.6 fC. The
+   ``xover`` bench uses a 0.3 V residue, which has settled by the real XO, and the planted
+   early XO reads 12 to 16 fC.
 
 Charge sources
 --------------
@@ -152,6 +203,11 @@ VCM packets 16% short at ss_cold
    At 0.6 V and 1.08 V both halves of a transmission gate are barely on, and 0.3 um switches
    left 100 mV at the end of the window. 2 um gates leave 0.19 mV.
 
+Boost drivers on a slowly falling gate
+   ``qsrc_bidir`` and ``qsrc_up`` lifted the bottom plate through a pull-up whose gate fell
+   through a 0.15/2 um NMOS, and whole-circuit runs stopped with a time step too small at
+   those edges. A kit inverter now lifts the bottom plate through a kit resistor (0.5 ns).
+
 MDAC and OTA
 ------------
 
@@ -171,3 +227,35 @@ Second stage drew 450 uA instead of 350 uA
 Floating nodes in the stability bench
    1 Tohm resistors could not hold the top plates, because the input pair's gate leakage moved
    them by about 0.45 V. 1 MH inductors hold the DC level without loading the loop.
+
+Layout
+------
+
+Well taps broke NBL.a
+   The kit's maximal deck generates nBuLay inside every NWell. An ntap1's own nBuLay merged
+   with it and left slivers under 1 um. The taps are placed so that their nBuLay lies wholly
+   inside the generated one.
+
+Metal4 shorts in the comparators
+   Gates dropping to rail tracks and passives rising to them share the rail channel on Metal4,
+   and a first draw shorted two comparator nodes to VDD that way. The script records every
+   Metal4 column and stops with an error when two touch.
+
+Minimum metal area
+   Standalone via stacks and the drain pad of a 0.4 um finger broke M1.d to M3.d. Stacks are
+   now 0.15 um2 and short-finger drain pads reach below the channel.
+
+Packet-plate parasitics
+   The first draw of the sources gave the up capacitor's top plate 11 fF against a 1 fF
+   estimate. The capacitors now sit under their switches and the plate tracks run between
+   supply tracks, 3.9 to 5.8 fF.
+
+Wire estimates refused by LVS
+   The schematics carry ideal wire-load capacitors, which LVS cannot match. ``make core``
+   writes the LVS reference from ``cells/`` without them (``layout/lvs_netlist.py``), so the
+   drawn core is always compared with the netlists as they are.
+
+Warm-start initial conditions on nodes the extracted core does not have
+   The warm-start decks set ``.ic`` on the reservoirs' inner nodes and the comparators' input
+   filters, which the flat extracted core names differently. The decks now preset every rail
+   through a bench switch that opens 5 ns before PD falls (``benches/preset.spice``).

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before circuit work, by reading it against the specification and
 working concrete cases by hand. The first review (R1 to R11) changed the plan before any
 transistor was drawn. The second (S1 to S3) came with the first circuits and is checked against
-them. Each finding keeps the test or run that covers it. Where nothing covers it yet, the table
+them. A third (B1 to B5, V1 to V7) came from the first cut's own runs. Each finding keeps the test or run that covers it. Where nothing covers it yet, the table
 says so, and the item stands in ``signoff/pending``.
 
 First review
@@ -40,9 +40,8 @@ First review
      - Warm-start benches and shorter records. The measured cost is about 17 CPU-seconds a
        cycle with eight runs side by side, not 2, because the eleven-cell XO chain alone sets
        about 280 time points a cycle and every point evaluates about 900 PSP transistors. The
-       records were cut again (30 settling cycles for ``clean``, 6 plus 30 for ``dirty``, 90
-       cycles for ``startup``), and the crossover fault, which reruns the whole clean bench, is
-       planted at a release and by ``make fault-crossover``.
+       records were cut again (30 settling cycles for ``clean``, 6 plus 30 for ``dirty``), and
+       the cost was cut again after the first cut (see B4).
      - CPU time of the ``clean`` bench and CI wall time, in the README
    * - R4
      - Removing the break-before-make gate makes the rails touch for about 0.1 ns and moves at
@@ -50,7 +49,8 @@ First review
      - serious
      - The planted crossover fault takes XO from the first delay cell, so the clean rail carries
        the slewing charge.
-     - ``[[fault]]`` ``tests/faults/early_crossover.patch`` on ``clean_band_typ``
+     - ``[[fault]]`` ``tests/faults/early_crossover.patch``, now on ``crossover_injection_p``
+       (see B5)
    * - R5
      - A tenfold slip on the VREFM packet moves the SNDR by only about 0.8 dB, under the
        1.5 dB limit.
@@ -67,16 +67,15 @@ First review
      - Every release of PD ran the chargers, even with the reservoirs at their setpoints, and
        left the clean rail 3.5 mV high.
      - serious
-     - Warm start: one decision per dirty rail before the first amplify phase, and a rail
-       already above its setpoint skips its charger.
-     - ``clean`` bench (warm start); ``rtl/nenreg_seq.sv`` state ``WARM``
+     - Warm start: a charger starts only after eight belows in a row (see V1).
+     - ``clean`` bench (warm start); ``seq_bench`` warm-start cases
    * - R8
      - A decision held through power-down could stop a charger and open a short at once. PD's
        release raced the flip-flops' recovery.
      - serious
      - PD resets the dirty comparators through their clock, PD's fall passes a two-stage
        synchroniser, and only decisions taken after the release count.
-     - ``startup`` bench; ``seq_bench`` with PD released in either phase not built yet
+     - ``startup`` bench; ``seq_bench`` with PD released in either phase
    * - R9
      - A charger gated only by the sequencer fired twice and overshot about 21 mV at ff_hot.
      - minor
@@ -92,7 +91,7 @@ First review
      - minor
      - The clean clock passes ``sg13g2_lgcp_1``, and the enable is launched on the falling
        edge of CLK, half a cycle away from the gate's closing edge.
-     - whole-circuit run with DEC changed while running; not built yet
+     - ``seq_bench`` with DEC changed while running; the whole-circuit run is not built yet
 
 Second review
 -------------
@@ -121,9 +120,9 @@ Second review
        never opens.
      - serious
      - The sequencer opens each short only on a below that follows an above, so an overshoot
-       cannot open it early. The start-up pull-down packet on VREFP is not built yet, so a
-       dark start still keeps the short closed.
-     - ``startup`` bench with random codes; a dark start-up run is not built yet
+       cannot open it early, and a pull-down packet on VREFP answers each above while shorted
+       (see V1).
+     - ``dark`` bench at ff_hot; ``seq_bench`` dark start
    * - S3
      - A start-up band centred anywhere but on the settled value passes a rail that still drifts.
      - minor
@@ -132,3 +131,110 @@ Second review
        groups of 20 samples. The settled mean of the ``clean`` bench is not used, because
        benches share no results.
      - ``post/startup.py`` and its tests; ``startup`` bench
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its own runs: the landed decks were rerun with 0 V probes on
+each branch of the clean VREFP rail, a comparator deck gave each comparator a constant input for
+20 decisions, and a 21-cycle profile measured the cost. The revised plan was then read against
+those runs. B1 to B5 come from the runs and V1 to V7 from the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - With a constant +2 mV input, ``cmp_clean_n`` answered above and below in turn at tt and
+       ff_hot, and ``cmp_clean_p`` answered above for -2 mV at every corner. Its second stage
+       was not reset while CK was low. The block bench alternated the sign of its steps, so it
+       could not see this.
+     - serious
+     - Both comparators rewritten with every node reset each cycle. They still remember the
+       previous decision by 0.1 to 0.2 mV, so the clean loops decide with the StrongARMs of the
+       dirty loops (``cmp_latch_n``, ``cmp_latch_p``) behind a hold latch (``cmp_hold``) until
+       they pass. See ``signoff/pending``.
+     - ``cmp_clean`` block bench: constant input 0.2 mV either side of the trip point for 20
+       decisions, the same at decimation 16, and hysteresis, at every corner
+   * - B2
+     - At ss_cold each crossover with D nonzero pushed 10 to 24 fC into VREFP_C, where Cs times
+       the dirty-to-clean step explains 1 to 3 fC. The dirty PMOS switch's turn-off charge
+       landed on the floating bottom plate, and the clean NMOS dummy was clocked a gate ahead
+       of its switch, so its two edges cancelled.
+     - serious
+     - Dummies close after each dirty switch has cut off and take its charge back before the
+       clean switch closes. Every dummy's gate is the inverse of its own switch's.
+     - ``xover`` bench, rows ``crossover_injection_p`` and ``crossover_injection_m`` (3 fC)
+   * - B3
+     - Warm starts began with the clean rails up to 17 mV off, and at ff_hot the start-up short
+       stayed closed until cycle 63.
+     - serious
+     - See V1. The warm-start benches preset every rail through bench switches that open
+       before PD falls, so the preset needs no node inside the core.
+     - ``clean`` and ``dirty`` benches; ``seq_bench`` warm-start cases
+   * - B4
+     - 17.6 CPU-seconds a cycle, and CI took 91 minutes on 8 cores.
+     - serious
+     - XO from four delay cells slowed by MOS gate load instead of eleven bare ones, and the
+       integration limits of the decks set from a profile. Cost and wall time in the README.
+     - ``make profile``; CI wall time
+   * - B5
+     - The crossover fault reran the whole clean bench and was planted at a release only.
+     - serious
+     - The fault now targets the crossover bench's row and is planted in every CI run.
+     - ``[[fault]]`` ``tests/faults/early_crossover.patch`` on ``crossover_injection_p``
+   * - V1
+     - The dirty comparators decide after the first slewing draw, so a warm rail reads about
+       1 mV low and the charger fires 18 to 26 mV into the shorted pair. A short that opens on
+       a below after an above never opens with a dark input.
+     - serious
+     - A charger starts only after eight belows in a row and never restarts. While VREFP is
+       shorted, a 0.35 pF pull-down packet answers each above, so the short also opens with
+       D = 0.
+     - ``seq_bench`` (warm start below and above the setpoint, dark start), ``dark`` bench,
+       rows ``dark_start_p`` and ``dark_start_m`` at ff_hot
+   * - V2
+     - Clean packets twice the worst exchange at 3-sigma offsets would widen the band to about
+       1.1 mV at tt.
+     - serious
+     - Packets at least 30% above the worst mean exchange, and the exchange shrunk instead:
+       crossover injection under 2 fC, dirty offsets under 3 mV. Packets of 4.5/12.5 fF on
+       VREFP and 2.5/54 fF on VREFM.
+     - ``qsrc`` and ``xover`` block benches; ``clean_band_typ``, ``clean_band``,
+       ``clean_band_mismatch``
+   * - V3
+     - A dirty offset sigma of 5 mV gives a dirty mean error of 6 + 15 = 21 mV at 3 sigma.
+     - serious
+     - The dirty StrongARMs have a current-limited tail, which keeps the pair's gain up ahead
+       of the latch, and larger latch devices. 16 samples give 2.97 mV (VREFP) and 2.61 mV
+       (VREFM).
+     - ``cmp_trip`` bench, rows ``dirty_offset_p`` and ``dirty_offset_m``;
+       ``dirty_p_mismatch``, ``dirty_m_mismatch``
+   * - V4
+     - About 3,000 cycles at 8 CPU-seconds is 50 minutes on 8 cores but over three hours on 2,
+       and a four-cell XO chain of bare cells puts XO near 1.5 ns, the planted slip itself.
+     - serious
+     - XO stays near 4 ns with four loaded cells. The DEC-change run is a make target.
+     - ``phasegen`` block bench; ``make profile``
+   * - V5
+     - A crossover row of 3 fC would count Cs times half a dirty step and fail a sound design.
+     - minor
+     - The crossover bench holds dirty and clean at one level and lets the residue settle.
+     - ``xover`` bench
+   * - V6
+     - A start-up rule of "band held for 40 cycles" passes a ramp slower than 0.037 mV a cycle.
+     - minor
+     - The settle point counts only once both clean loops have sent packets both ways within
+       the next 40 cycles and the band holds to the end.
+     - ``post/startup.py`` and its tests; ``startup`` bench
+   * - V7
+     - The setpoint has 2 pF behind 1 kohm and the rail 100 pF, so kickback turns into offset.
+     - minor
+     - Comparator benches drive both inputs through their real impedances and the on-chip
+       setpoint capacitors.
+     - ``cmp_trip`` and ``cmp_clean`` block benches

@@ -763,145 +763,150 @@ def charge_source(d, caps):
 
 
 # comparators
-# Same scheme again, with a third row of passives (input resistors, gate-capacitor MOS and
-# integration capacitors) under the rail tracks. Input pairs are split in halves placed
+# Same scheme again, with a third row of passives (input resistors and gate-capacitor MOS)
+# under the rail tracks. Input pairs and their charge dummies are split in halves placed
 # A B B A about one centre. Gates that sit on a rail net drop to it on Metal4 ('down'); a
 # 'both' gate also carries its net up to the drivers. 'low' pins drop to the lower tracks,
-# 'jog' pins drop and rise again on Metal4 at the spec's jog x to the track above.
+# 'jog' pins drop and rise again on Metal4 at the spec's jog x to the track above, and a
+# link joins a rail to the track of the same net.
+# Each clean loop's cell is a StrongARM with its cmp_hold in the same logic row; the held
+# decisions leave on the 'above' and 'below' tracks.
 
 LOGIC_Y = 8.2
+# logic row supply lands, where each cell's supplies leave for the buses (cell x, y)
+SUPPLY_LANDS = {'VSS': (-1.0, LOGIC_Y), 'VDD': (-2.0, LOGIC_Y + 3.78)}
 
-# cmp_clean_n, the clean VREFP comparator
-# Each node of a matched pair has neighbours of the same kind: dip and din lie between a
-# supply and ct, sa_p and sa_n between their own StrongARM node and ts.
-CMP_N = {
-    'rails': ['INP', 'ip', 'cs', 'in', 'INN', 'VSS', 'dip', 'ct', 'din', 'VDD', 'xp', 'sa_p', 'ts',
-              'sa_n', 'xn'],
-    'lower': ['lat_p', 'lat_n', 'RST', 'jog'],
-    'tracks': ['CK', 'ckb', 'ckm', 'ckd', 'pa', 'pab', 'sa_p', 'sa_n', 'up', 'un', 'vp', 'vn',
-               'OUTP', 'OUTN'],
-    'matched': [('ip', 'in'), ('dip', 'din'), ('xp', 'xn'), ('sa_p', 'sa_n')],
-    'well': (51.69, 71.5),
-    'ntaps': [52.0],
+
+def hold_gates(x):
+    """cmp_hold from x: a NOR3 and NOR2 latch for each decision, cleared by RST. A NOR's B
+    and C pins sit under or beside its output, so they leave downwards, and the two that
+    carry a latch's own outputs rise again on Metal4 at the jogs hold_jogs gives."""
+    return [
+        ('sg13g2_nor3_1', x, {'A': 'rawb low', 'B': 'RST low', 'C': 'above_b jog', 'Y': 'above'}),
+        ('sg13g2_nor2_1', x + 2.4, {'A': 'rawa low', 'B': 'above jog', 'Y': 'above_b'}),
+        ('sg13g2_nor3_1', x + 4.32, {'A': 'rawa low', 'B': 'RST low', 'C': 'below_b jog', 'Y': 'below'}),
+        ('sg13g2_nor2_1', x + 6.72, {'A': 'rawb low', 'B': 'below jog', 'Y': 'below_b'}),
+    ]
+
+
+def hold_jogs(x):
+    return {'above_b': x + 2.4, 'above': x + 3.2, 'below_b': x + 6.72, 'below': x + 7.52}
+
+
+# cmp_latch_n and its hold, the clean VREFP decision
+# The rails of each matched pair have neighbours of the same kind, and both supply rails run
+# the full row, so xp and xn each lie along one of them. The dummies' ckd rail runs above the
+# inputs, where the ip and in drops cross it alike and no ckd drop crosses either of them.
+# The latch tracks xp and xn run on top between two VDD shield tracks that span the whole
+# cell. Sidewall coupling on Metal3 reaches past several empty tracks: without the shields
+# the CK track reached only the nearer latch track and PKC, above the cell, only the other,
+# and at the clock edge that was an offset of several mV.
+LATCH_N = {
+    'name': 'clean_decision_n',
+    'rails': ['ckd', 'INP', 'ip', 'in', 'INN', 'VSS', 'xp', 'dp', 'tail', 'dn', 'xn', 'VDD'],
+    'lower': ['rawa', 'rawb', 'RST', 'jog'],
+    'tracks': ['CK', 'ckb', 'ckd', 'above_b', 'below_b', 'above', 'below', 'shield', 'xp', 'xn',
+               'shield top'],
+    'shield': 'VDD',
+    'matched': [('ip', 'in'), ('dp', 'dn'), ('xp', 'xn'), ('VSS', 'VDD')],
+    # rails drawn as long as another, to shield the pair between them from it
+    'spans': {'INP': 'ckd', 'INN': 'ckd'},
+    'well': (51.19, 76.81),
+    'ntaps': [51.5, 75.5],
     # name, kind, w, l (um), fingers, x, source, drain, gate, gate direction
     'devices': [
-        ('MINP1', 'nmos', 32, 0.5, 8, 2.0, 'cs', 'dip', 'ip', 'down'),
-        ('MINN1', 'nmos', 32, 0.5, 8, 10.5, 'cs', 'din', 'in', 'down'),
-        ('MINN2', 'nmos', 32, 0.5, 8, 19.0, 'cs', 'din', 'in', 'down'),
-        ('MINP2', 'nmos', 32, 0.5, 8, 27.5, 'cs', 'dip', 'ip', 'down'),
-        ('MTAIL', 'nmos', 4, 0.13, 1, 36.5, 'ct', 'cs', 'pa', 'up'),
-        ('MRCT', 'nmos', 1, 0.13, 1, 38.5, 'VSS', 'ct', 'pab', 'up'),
-        ('MT2', 'nmos', 1, 0.13, 1, 40.5, 'VSS', 'ts', 'ckd', 'up'),
-        ('MSP', 'nmos', 4, 0.5, 1, 42.5, 'ts', 'xp', 'din', 'down'),
-        ('MSN', 'nmos', 4, 0.5, 1, 45.0, 'ts', 'xn', 'dip', 'down'),
-        ('MNP', 'nmos', 1, 0.13, 1, 47.5, 'xp', 'sa_p', 'sa_n', 'down'),
-        ('MNN', 'nmos', 1, 0.13, 1, 49.5, 'xn', 'sa_n', 'sa_p', 'down'),
-        ('MRP', 'pmos', 1, 0.13, 1, 54.0, 'VDD', 'dip', 'pa', 'up'),
-        ('MRN', 'pmos', 1, 0.13, 1, 56.0, 'VDD', 'din', 'pa', 'up'),
-        ('MRCS', 'pmos', 0.5, 0.13, 1, 58.0, 'VDD', 'cs', 'pa', 'up'),
-        ('MPP', 'pmos', 1, 0.13, 1, 60.0, 'VDD', 'sa_p', 'sa_n', 'both'),
-        ('MPN', 'pmos', 1, 0.13, 1, 62.0, 'VDD', 'sa_n', 'sa_p', 'both'),
-        ('MRXP', 'pmos', 0.3, 0.13, 1, 64.0, 'VDD', 'xp', 'ckd', 'up'),
-        ('MRXN', 'pmos', 0.3, 0.13, 1, 66.0, 'VDD', 'xn', 'ckd', 'up'),
-        ('MRSP', 'pmos', 0.3, 0.13, 1, 68.0, 'VDD', 'sa_p', 'ckd', 'up'),
-        ('MRSN', 'pmos', 0.3, 0.13, 1, 70.0, 'VDD', 'sa_n', 'ckd', 'up'),
+        ('MDP1', 'nmos', 12, 0.5, 4, 2.0, 'ckd', 'ckd', 'ip', 'down'),
+        ('MDN1', 'nmos', 12, 0.5, 4, 6.8, 'ckd', 'ckd', 'in', 'down'),
+        ('MINP1', 'nmos', 12, 0.5, 4, 11.6, 'tail', 'dp', 'ip', 'down'),
+        ('MINN1', 'nmos', 12, 0.5, 4, 16.4, 'tail', 'dn', 'in', 'down'),
+        ('MINN2', 'nmos', 12, 0.5, 4, 21.2, 'tail', 'dn', 'in', 'down'),
+        ('MINP2', 'nmos', 12, 0.5, 4, 26.0, 'tail', 'dp', 'ip', 'down'),
+        ('MDN2', 'nmos', 12, 0.5, 4, 30.8, 'ckd', 'ckd', 'in', 'down'),
+        ('MDP2', 'nmos', 12, 0.5, 4, 35.6, 'ckd', 'ckd', 'ip', 'down'),
+        ('MTAIL', 'nmos', 4, 0.5, 1, 40.5, 'VSS', 'tail', 'CK', 'up'),
+        ('MNP', 'nmos', 16, 0.26, 4, 42.8, 'dp', 'xp', 'xn', 'down'),
+        ('MNN', 'nmos', 16, 0.26, 4, 46.8, 'dn', 'xn', 'xp', 'down'),
+        ('MPP', 'pmos', 16, 0.26, 4, 53.5, 'VDD', 'xp', 'xn', 'both'),
+        ('MPN', 'pmos', 16, 0.26, 4, 58.0, 'VDD', 'xn', 'xp', 'both'),
+        # reset switches, their CK columns clear of the xp column
+        ('MRDP', 'pmos', 0.5, 0.13, 1, 65.0, 'VDD', 'dp', 'CK', 'up'),
+        ('MRDN', 'pmos', 0.5, 0.13, 1, 67.0, 'VDD', 'dn', 'CK', 'up'),
+        ('MRXP', 'pmos', 0.5, 0.13, 1, 69.0, 'VDD', 'xp', 'CK', 'up'),
+        ('MRXN', 'pmos', 0.5, 0.13, 1, 71.0, 'VDD', 'xn', 'CK', 'up'),
+        ('MRTAIL', 'pmos', 0.5, 0.13, 1, 73.0, 'VDD', 'tail', 'CK', 'up'),
     ],
     # passives under the rail tracks: kind, x, nets
     'passives': [
-        ('rppd', 2.0, ('INP', 'ip', 19.0)),
-        ('rppd', 4.5, ('INN', 'in', 19.0)),
+        ('rppd', 2.0, ('INP', 'ip', 3.8)),
+        ('rppd', 4.5, ('INN', 'in', 3.8)),
         ('nmos cap', 7.0, ('ip', 'VSS')),
         ('nmos cap', 19.5, ('in', 'VSS')),
         ('ptap', 31.5, ('VSS',)),
-        ('cmim', 33.0, ('dip', 'VSS', 6.0)),
-        ('cmim', 44.0, ('din', 'VSS', 6.0)),
-        ('cmim', 55.0, ('ct', 'VSS', 11.0)),
     ],
     'passive_well': None,
     # kit cell, x, pins
+    # the latch's own inverters at the left end, the clock drivers at the right
     'gates': [
-        ('sg13g2_inv_1', 1.0, {'A': 'CK', 'Y': 'ckb'}),
-        ('sg13g2_dlygate4sd3_1', 2.44, {'A': 'CK', 'X': 'ckm'}),
-        ('sg13g2_dlygate4sd3_1', 6.76, {'A': 'ckm', 'X': 'ckd'}),
-        ('sg13g2_nor3_1', 11.08, {'A': 'ckb', 'B': 'lat_p low', 'C': 'lat_n low', 'Y': 'pa'}),
-        ('sg13g2_inv_1', 13.48, {'A': 'pa', 'Y': 'pab'}),
-        ('sg13g2_inv_1', 14.92, {'A': 'sa_p', 'Y': 'lat_p low'}),
-        ('sg13g2_inv_1', 16.36, {'A': 'sa_n', 'Y': 'lat_n low'}),
-        ('sg13g2_nor2_1', 17.8, {'A': 'lat_p low', 'B': 'vp jog', 'Y': 'up'}),
-        ('sg13g2_nor3_1', 19.72, {'A': 'up', 'B': 'lat_n low', 'C': 'RST low', 'Y': 'vp'}),
-        ('sg13g2_inv_2', 22.12, {'A': 'up', 'Y': 'OUTP'}),
-        ('sg13g2_nor2_1', 24.04, {'A': 'lat_n low', 'B': 'vn jog', 'Y': 'un'}),
-        ('sg13g2_nor3_1', 25.96, {'A': 'un', 'B': 'lat_p low', 'C': 'RST low', 'Y': 'vn'}),
-        ('sg13g2_inv_2', 28.36, {'A': 'un', 'Y': 'OUTN'}),
+        ('sg13g2_inv_2', 1.0, {'A': 'xp', 'Y': 'rawa low'}),
+        ('sg13g2_inv_2', 2.92, {'A': 'xn', 'Y': 'rawb low'}),
+    ] + hold_gates(4.84) + [
+        ('sg13g2_inv_1', 13.48, {'A': 'CK', 'Y': 'ckb'}),
+        ('sg13g2_inv_2', 14.92, {'A': 'ckb', 'Y': 'ckd'}),
     ],
-    'jogs': {'vp': 18.6, 'vn': 24.8},
-    'links': {},
+    'jogs': hold_jogs(4.84),
+    'links': {'ckd': 1.4},
 }
 
-# cmp_clean_p, the clean VREFM comparator: cmp_clean_n with the roles of the wells exchanged
-# Its input resistors and gate capacitors sit in a well on VDD. The 8 um tail is drawn as two
-# 4 um fingers, so the switch row stays 4 um tall.
-CMP_P = {
-    'rails': CMP_N['rails'],
-    'lower': ['RST', 'jog'],
-    # outputs lowest, well clear of the charge source's request tracks at the same height
-    'tracks': ['OUTP', 'OUTN', 'CK', 'ckb', 'ckm', 'ckdb', 'pa', 'pab', 'sa_p', 'sa_n', 'lat_pb',
-               'lat_nb', 'rstb', 'up', 'un', 'vp', 'vn'],
-    'matched': CMP_N['matched'],
-    'well': (20.19, 69.0),
-    'ntaps': [21.5, 38.2, 66.5],
+# cmp_latch_p and its hold, the clean VREFM decision: the same with the wells exchanged
+# Its input resistors and gate capacitors sit in a well on VDD. The well tap at the centre of
+# the pair keeps every PMOS within 20 um of a tap (LU.a).
+LATCH_P = {
+    'name': 'clean_decision_p',
+    'rails': LATCH_N['rails'],
+    'lower': LATCH_N['lower'],
+    'tracks': LATCH_N['tracks'],
+    'shield': LATCH_N['shield'],
+    'matched': LATCH_N['matched'],
+    'spans': LATCH_N['spans'],
+    'well': (20.19, 66.0),
+    'ntaps': [20.5, 36.3, 64.5],
     'devices': [
-        ('MRP', 'nmos', 0.5, 0.13, 1, 2.0, 'VSS', 'dip', 'pab', 'up'),
-        ('MRN', 'nmos', 0.5, 0.13, 1, 4.0, 'VSS', 'din', 'pab', 'up'),
-        ('MRCS', 'nmos', 0.5, 0.13, 1, 6.0, 'VSS', 'cs', 'pab', 'up'),
-        ('MNP', 'nmos', 1, 0.13, 1, 8.0, 'VSS', 'sa_p', 'sa_n', 'down'),
-        ('MNN', 'nmos', 1, 0.13, 1, 10.0, 'VSS', 'sa_n', 'sa_p', 'down'),
-        ('MRXP', 'nmos', 0.3, 0.13, 1, 12.0, 'VSS', 'xp', 'ckdb', 'up'),
-        ('MRXN', 'nmos', 0.3, 0.13, 1, 14.0, 'VSS', 'xn', 'ckdb', 'up'),
-        ('MRSP', 'nmos', 0.3, 0.13, 1, 16.0, 'VSS', 'sa_p', 'ckdb', 'up'),
-        ('MRSN', 'nmos', 0.3, 0.13, 1, 18.0, 'VSS', 'sa_n', 'ckdb', 'up'),
-        ('MTAIL', 'pmos', 8, 0.13, 2, 23.0, 'ct', 'cs', 'pab', 'up'),
-        ('MRCT', 'pmos', 2, 0.13, 1, 25.0, 'VDD', 'ct', 'pa', 'up'),
-        ('MT2', 'pmos', 2, 0.13, 1, 27.0, 'VDD', 'ts', 'ckdb', 'up'),
-        ('MSP', 'pmos', 4, 0.5, 1, 29.0, 'ts', 'xp', 'dip', 'down'),
-        ('MSN', 'pmos', 4, 0.5, 1, 31.5, 'ts', 'xn', 'din', 'down'),
-        ('MPP', 'pmos', 1, 0.13, 1, 34.5, 'xp', 'sa_p', 'sa_n', 'both'),
-        ('MPN', 'pmos', 1, 0.13, 1, 36.5, 'xn', 'sa_n', 'sa_p', 'both'),
-        ('MINP1', 'pmos', 24, 0.5, 6, 40.5, 'cs', 'dip', 'ip', 'down'),
-        ('MINN1', 'pmos', 24, 0.5, 6, 47.0, 'cs', 'din', 'in', 'down'),
-        ('MINN2', 'pmos', 24, 0.5, 6, 53.5, 'cs', 'din', 'in', 'down'),
-        ('MINP2', 'pmos', 24, 0.5, 6, 60.0, 'cs', 'dip', 'ip', 'down'),
+        ('MRTAIL', 'nmos', 0.5, 0.13, 1, 2.0, 'VSS', 'tail', 'ckb', 'up'),
+        ('MRDP', 'nmos', 0.5, 0.13, 1, 4.0, 'VSS', 'dp', 'ckb', 'up'),
+        ('MRDN', 'nmos', 0.5, 0.13, 1, 6.0, 'VSS', 'dn', 'ckb', 'up'),
+        ('MRXP', 'nmos', 0.5, 0.13, 1, 8.0, 'VSS', 'xp', 'ckb', 'up'),
+        ('MRXN', 'nmos', 0.5, 0.13, 1, 10.0, 'VSS', 'xn', 'ckb', 'up'),
+        ('MNP', 'nmos', 16, 0.26, 4, 12.0, 'VSS', 'xp', 'xn', 'both'),
+        ('MNN', 'nmos', 16, 0.26, 4, 16.0, 'VSS', 'xn', 'xp', 'both'),
+        ('MDP1', 'pmos', 8, 0.5, 2, 22.8, 'ckd', 'ckd', 'ip', 'down'),
+        ('MDN1', 'pmos', 8, 0.5, 2, 26.3, 'ckd', 'ckd', 'in', 'down'),
+        ('MINP1', 'pmos', 8, 0.5, 2, 29.8, 'tail', 'dp', 'ip', 'down'),
+        ('MINN1', 'pmos', 8, 0.5, 2, 33.3, 'tail', 'dn', 'in', 'down'),
+        ('MINN2', 'pmos', 8, 0.5, 2, 38.3, 'tail', 'dn', 'in', 'down'),
+        ('MINP2', 'pmos', 8, 0.5, 2, 41.8, 'tail', 'dp', 'ip', 'down'),
+        ('MDN2', 'pmos', 8, 0.5, 2, 45.3, 'ckd', 'ckd', 'in', 'down'),
+        ('MDP2', 'pmos', 8, 0.5, 2, 48.8, 'ckd', 'ckd', 'ip', 'down'),
+        ('MTAIL', 'pmos', 8, 0.5, 2, 52.3, 'VDD', 'tail', 'ckb', 'up'),
+        ('MPP', 'pmos', 16, 0.26, 4, 56.0, 'dn', 'xp', 'xn', 'down'),
+        ('MPN', 'pmos', 16, 0.26, 4, 60.5, 'dp', 'xn', 'xp', 'down'),
     ],
     'passives': [
-        ('rppd', 2.0, ('INP', 'ip', 19.0)),
-        ('rppd', 4.5, ('INN', 'in', 19.0)),
+        ('rppd', 2.0, ('INP', 'ip', 3.8)),
+        ('rppd', 4.5, ('INN', 'in', 3.8)),
         ('ntap', 6.2, ('VDD',)),
         ('pmos cap', 7.5, ('ip', 'VDD')),
         ('pmos cap', 20.3, ('in', 'VDD')),
         ('ntap', 33.0, ('VDD',)),
-        ('cmim', 38.0, ('dip', 'VSS', 6.0)),
-        ('cmim', 49.0, ('din', 'VSS', 6.0)),
-        ('cmim', 60.0, ('ct', 'VSS', 14.0)),
     ],
-    'passive_well': (1.4, 35.5, 21.3),
+    'passive_well': (1.4, 35.5, 11.6),
     'gates': [
-        ('sg13g2_inv_1', 1.0, {'A': 'CK', 'Y': 'ckb'}),
-        ('sg13g2_dlygate4sd3_1', 2.44, {'A': 'ckb', 'X': 'ckm'}),
-        ('sg13g2_dlygate4sd3_1', 6.76, {'A': 'ckm', 'X': 'ckdb'}),
-        ('sg13g2_nand3_1', 11.08, {'A': 'CK jog', 'B': 'lat_pb', 'C': 'lat_nb', 'Y': 'pab'}),
-        ('sg13g2_inv_1', 13.48, {'A': 'pab', 'Y': 'pa'}),
-        ('sg13g2_inv_1', 14.92, {'A': 'sa_p', 'Y': 'lat_pb'}),
-        ('sg13g2_inv_1', 16.36, {'A': 'sa_n', 'Y': 'lat_nb'}),
-        ('sg13g2_inv_1', 17.8, {'A': 'RST low', 'Y': 'rstb'}),
-        ('sg13g2_nand2_1', 19.24, {'A': 'lat_pb', 'B': 'vp', 'Y': 'up'}),
-        ('sg13g2_nand3_1', 21.16, {'A': 'up jog', 'B': 'lat_nb', 'C': 'rstb', 'Y': 'vp'}),
-        ('sg13g2_inv_2', 23.56, {'A': 'vp', 'Y': 'OUTP'}),
-        ('sg13g2_nand2_1', 25.48, {'A': 'lat_nb', 'B': 'vn', 'Y': 'un'}),
-        ('sg13g2_nand3_1', 27.4, {'A': 'un jog', 'B': 'lat_pb', 'C': 'rstb', 'Y': 'vn'}),
-        ('sg13g2_inv_2', 29.8, {'A': 'vn', 'Y': 'OUTN'}),
-    ],
-    'jogs': {'CK': 13.3, 'up': 22.5, 'un': 28.5},
-    'links': {},
+        ('sg13g2_inv_4', 1.0, {'A': 'CK', 'Y': 'ckb'}),
+        ('sg13g2_inv_2', 3.88, {'A': 'CK', 'Y': 'ckd'}),
+        ('sg13g2_buf_2', 5.8, {'A': 'xp', 'X': 'rawa low'}),
+        ('sg13g2_buf_2', 8.2, {'A': 'xn', 'X': 'rawb low'}),
+    ] + hold_gates(21.0),
+    'jogs': hold_jogs(21.0),
+    'links': {'ckd': 19.5},
 }
 
 
@@ -1038,7 +1043,7 @@ def comparator(d, spec):
     d.box('Metal1', -2.3, LOGIC_Y - 0.22, right, LOGIC_Y + 0.22)
     d.box('Metal1', -2.3, LOGIC_Y + 3.56, right, LOGIC_Y + 4.0)
     d.box('NWell', spec['gates'][0][1], LOGIC_Y + 1.75, right, LOGIC_Y + 4.17)
-    for net, x, y in (('VSS', -1.0, LOGIC_Y), ('VDD', -2.0, LOGIC_Y + 3.78)):
+    for net, (x, y) in SUPPLY_LANDS.items():
         d.dot('Metal1', 'Metal2', x, y)
         land(net, x, y)
 
@@ -1053,6 +1058,8 @@ def comparator(d, spec):
         span = [x for key in keys for x in reach[key]]
         for key in keys:
             reach[key] = span
+    for net, other in spec['spans'].items():
+        reach['rail ' + net] = reach['rail ' + net] + reach['rail ' + other]
     for net, xs in reach.items():
         if net.startswith('rail '):
             y = rail_of(spec, net[5:])
@@ -1061,6 +1068,15 @@ def comparator(d, spec):
         else:
             y = track_of(spec, net)
         track(d, 'Metal3', y, min(xs) - 0.2, max(xs) + 0.2)
+
+    # shield tracks, up from their supply's land
+    right = max(x for xs in reach.values() for x in xs) + 0.2
+    ys = [track_of(spec, net) for net in spec['tracks'] if net.startswith('shield')]
+    xl, yl = SUPPLY_LANDS[spec['shield']]
+    d.box('Metal2', xl - 0.1, yl, xl + 0.1, max(ys))
+    for y in ys:
+        track(d, 'Metal3', y, -2.2, right)
+        d.dot('Metal2', 'Metal3', xl, y)
     return reach
 
 
@@ -1122,23 +1138,25 @@ def main():
 
     # comparators right of their charge sources; columns left of each (x from its origin):
     # rail from the reservoir's strap bar -8, CKC -7, RST -6, decisions -4.5 and -3.5
-    for side, spec, name, x0 in (('P', CMP_N, 'cmp_clean_n', CP_X), ('M', CMP_P, 'cmp_clean_p', CM_X)):
-        d.cell = d.layout.create_cell(name)
+    # Any comparator spec fits here whose cell has the rails INP and INN, the track CK, the
+    # lower track RST and its held decisions on the tracks 'above' and 'below'.
+    for side, spec, x0 in (('P', LATCH_N, CP_X), ('M', LATCH_P, CM_X)):
+        d.cell = d.layout.create_cell(spec['name'])
         reach = comparator(d, spec)
         d.cell = d.top
-        d.place(d.layout.cell(name), x0, C_Y)
+        d.place(d.layout.cell(spec['name']), x0, C_Y)
 
         rail, xr = C_Y + rail_of(spec, 'INP'), x0 - 8.0
         d.via('Metal4', 'TopMetal2', xr - 1.5, RES_Y - 13.0, xr + 1.5, RES_Y - 10.0)
         d.box('Metal4', xr - 0.3, RES_Y - 11.5, xr + 0.3, rail)
         d.via('Metal3', 'Metal4', xr - 0.3, rail - 0.15, xr + 0.3, rail + 0.15)
         track(d, 'Metal3', rail, xr, x0 + min(reach['rail INP']))
-        for x, y, bus in ((x0 - 1.0, LOGIC_Y, VSS_Y), (x0 - 2.0, LOGIC_Y + 3.78, VDD_Y)):
-            d.box('Metal2', x - 0.1, C_Y + y, x + 0.1, sum(bus) / 2)
-            d.dot('Metal1', 'Metal2', x, sum(bus) / 2)
+        for (x, y), bus in zip(SUPPLY_LANDS.values(), (VSS_Y, VDD_Y)):
+            d.box('Metal2', x0 + x - 0.1, C_Y + y, x0 + x + 0.1, sum(bus) / 2)
+            d.dot('Metal1', 'Metal2', x0 + x, sum(bus) / 2)
 
         # a below decision asks its source for an up packet, an above one for a down packet
-        for out, request, xj in (('OUTN', 'UP', x0 - 4.5), ('OUTP', 'DN', x0 - 3.5)):
+        for out, request, xj in (('below', 'UP', x0 - 4.5), ('above', 'DN', x0 - 3.5)):
             yo, yq = C_Y + track_of(spec, out), Q_Y + q_track_y(request)
             track(d, 'Metal3', yo, xj, x0 + min(reach[out]))
             d.dot('Metal3', 'Metal4', xj, yo)

@@ -1,3 +1,6 @@
+import math
+
+import pytest
 import importlib.util
 from pathlib import Path
 
@@ -32,3 +35,16 @@ def test_committed_stimuli_match_their_generator(tmp_path):
     gen_codes.write(tmp_path / "random.spice", "x", levels, codes)
     committed = (ROOT / "tests/cases/codes_random.spice").read_text().splitlines()[2:]
     assert (tmp_path / "random.spice").read_text().splitlines()[2:] == committed
+
+
+def test_sine_codes_follow_the_sampled_value():
+    _, samples, codes = gen_codes.sine_sources(cycles=256)
+    assert codes == [gen_codes.stage_code(v) for v in samples]
+    # 127 of 256: sample k is -(-1)^k 0.7 sin(pi k / 128), so the codes swing from -1 to +1
+    # every cycle near k = 64 and stay at 0 near k = 0 and 128
+    assert samples[0] == 0.0
+    assert samples[64] == pytest.approx(-0.7, abs=1e-9)
+    assert samples[65] == pytest.approx(0.7 * math.sin(math.pi * 65 / 128), abs=1e-9)
+    assert codes[60:68] == [-1, 1, -1, 1, -1, 1, -1, 1]
+    assert codes[126:131] == [0, 0, 0, 0, 0]
+    assert codes.count(1) == codes.count(-1)

@@ -1,0 +1,23 @@
+nenreg clean reference band, warm start, full-scale sine at 127/256 of the clock
+.include ../cells/nenreg.spice
+.include ../cells/nenreg_core.spice
+.include ../cells/mdac.spice
+.include harness.spice
+.include ../tests/cases/codes_sine.spice
+
+VPD pd_s 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+VDEC dec3_s 0 0
+VDEC2 dec2_s 0 0
+VDEC1 dec1_s 0 0
+VDEC0 dec0_s 0 0
+
+.include preset.spice
+
+.control
+set num_threads=1
+set xtrtol=14
+save vdd i(VDD) phi2e vrefp_c vrefm_c xdut.phi1 xdut.phi2
+tran 0.1n 4360n 0 1n uic
+wrdata clean.dat v(phi2e) v(vrefp_c) v(vrefm_c) v(xdut.phi1) v(xdut.phi2) i(VDD) v(vdd)
+.endc
+.end

@@ -76,15 +76,17 @@ and it has not been run to the end yet.
 
 | block | file | function |
 |---|---|---|
-| clean comparators | `cells/cmp_clean_n.spice`, `cells/cmp_clean_p.spice` | integrating preamplifier, StrongARM and SR latch; NMOS input for VREFP, PMOS for VREFM |
-| dirty and VCM comparators | `cells/cmp_latch_n.spice`, `cells/cmp_latch_p.spice` | StrongARM with output inverters, reset while CKD is low |
-| charge sources | `cells/qsrc_up.spice`, `qsrc_dn`, `qsrc_bidir`, `qsrc_vcm`, `qsrc_start` | boosted 0.25 pF up packet on dirty VREFP, 1 pF down packet on dirty VREFM, 12 to 15 fC each way on the clean rails, 18 fC on VCM, MOS-capacitor chargers of 10, 2 and 0.5 pF |
-| crossover bank | `cells/xover_bank.spice` | dirty and clean reference switches per bottom plate, one gate of break-before-make, half-size dummies, VCM transmission gates |
-| phase generator | `cells/phasegen.spice` | kit cells only: non-overlapping phases, PHI2E, XO from eleven `sg13g2_dlygate4sd3_1`, comparator clocks and packet windows, `sg13g2_lgcp_1` on the clean clock |
+| clean comparators | `cells/cmp_clean_n.spice`, `cells/cmp_clean_p.spice` | integrating preamplifier and StrongARM, every node reset each cycle, SR output latch; NMOS input for VREFP, PMOS for VREFM. Not in the core yet, see below |
+| dirty, VCM and stand-in clean comparators | `cells/cmp_latch_n.spice`, `cells/cmp_latch_p.spice`, `cells/cmp_hold.spice` | StrongARM with a current-limited tail and charge dummies, 3 mV offset sigma; `cmp_hold` keeps a clean decision through idle cycles |
+| charge sources | `cells/qsrc_up.spice`, `qsrc_dn`, `qsrc_bidir`, `qsrc_vcm`, `qsrc_start` | boosted 0.25 pF up packet on dirty VREFP, 1 pF down packet on dirty VREFM and a 0.35 pF start-up pull-down on VREFP, clean packets of 4.5/12.5 fF (VREFP) and 2.5/54 fF (VREFM), 30 fF each way on VCM, MOS-capacitor chargers of 10, 2 and 0.5 pF |
+| crossover bank | `cells/xover_bank.spice` | dirty and clean reference switches per bottom plate, break-before-make beside the switches, dummies for the dirty and the clean switches, VCM transmission gates |
+| phase generator | `cells/phasegen.spice` | kit cells only: non-overlapping phases, PHI2E, XO from four `sg13g2_dlygate4sd3_1` loaded with MOS gates, comparator clocks and packet windows, `sg13g2_lgcp_1` on the clean clock |
 | MDAC | `cells/mdac.spice`, `cells/ota.spice` | 1.5-bit flip-around, Cs = Cf = 0.5 pF a side, two-stage Miller OTA with switched-capacitor CMFB |
-| core | `cells/nenreg_core.spice` | clean loops, 100 pF reservoirs, crossover bank, start-up shorts (schematic only so far) |
+| core | `cells/nenreg_core.spice`, `layout/nenreg_core.py` | clean loops, 100 pF reservoirs (16 cap_cmim units each), crossover bank, start-up shorts; drawn, DRC clean and LVS matched |
 | top | `cells/nenreg.spice` | dirty loops, VCM loop, chargers, setpoint capacitors, phases, sequencer, MDAC |
-| sequencer | `rtl/nenreg_seq.sv` | PD synchroniser, warm start, chargers, shorts, decimated clean clock enable |
+| sequencer | `rtl/nenreg_seq.sv` | PD synchroniser, chargers after eight belows, shorts and the VREFP pull-down, decimated clean clock enable |
+
+![nenreg_core as drawn](doc/nenreg_core.png)
 
 ## Ports
 
@@ -113,14 +115,14 @@ The period is 20 ns. Each figure below comes from the `phasegen` block bench on 
 
 | event | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| XO after phi2 rises | 4.12 ns | 5.49 ns | 3.55 ns |
-| clean window, XO to PHI2E falling | 5.26 ns | 3.52 ns | 6.02 ns |
-| dirty comparator clock after XO | 0.41 ns | 0.54 ns | 0.34 ns |
-| dirty packet window after XO | 0.78 ns | 1.04 ns | 0.66 ns |
-| clean packet window after phi1 rises | 1.92 ns | 2.47 ns | 1.68 ns |
+| XO after phi2 rises | 4.04 ns | 5.77 ns | 3.08 ns |
+| clean window, XO to PHI2E falling | 5.34 ns | 3.24 ns | 6.49 ns |
+| dirty comparator clock after XO | 0.43 ns | 0.56 ns | 0.36 ns |
+| dirty packet window after XO | 0.80 ns | 1.06 ns | 0.67 ns |
+| clean packet window after phi1 rises | 2.34 ns | 3.29 ns | 1.94 ns |
 | non-overlap, phi1 falling to phi2 rising | 448 ps | 717 ps | 318 ps |
 | non-overlap, phi2 falling to phi1 rising | 336 ps | 562 ps | 236 ps |
-| phase generator power | 90 uW | 70 uW | 116 uW |
+| phase generator power | 115 uW | 87 uW | 152 uW |
 
 ## Running it
 
@@ -132,8 +134,13 @@ list, `signoff/pending`, which `make check` prints.
 | command | what it does |
 |---|---|
 | `make` | the clean bench at tt, no mismatch samples |
-| `make check` | what CI runs: the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | what CI runs: installs the Python packages, the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=dirty CORNER=ss_cold` | one bench at one corner |
+| `make core` | the core's GDS and its LVS reference, into `build/` |
+| `make profile` | 22 cycles of the whole circuit at tt, eight runs side by side, with the cost a cycle |
+| `make sine` | the clean bench on a full-scale sine at 127/256 of the clock, outside CI |
+| `make crossed BENCH=qsrc` | one block bench at the four crossed corners of `benches/crossed.toml`, outside CI |
 
-Measurements written by the project (`post/`) have their own tests in `tests/`. The pseudo-random
-stage codes are `tests/cases/codes_random.spice`, written by `tests/cases/gen_codes.py`.
+Both `make` and `make check` install the Python packages they use (NumPy and pytest).
+Measurements written by the project (`post/`) have their own tests in `tests/`. The stage codes
+are `tests/cases/codes_*.spice`, written by `tests/cases/gen_codes.py`.
