@@ -17,7 +17,7 @@ VDEC0 dec0_s 0 0
 set num_threads=1
 set xtrtol=14
 save vdd i(VDD) phi2e vrefp_c vrefm_c xdut.phi1 xdut.phi2
-tran 0.1n 4460n 0 1n uic
+tran 0.1n 4760n 0 1n uic
 wrdata clean.dat v(phi2e) v(vrefp_c) v(vrefm_c) v(xdut.phi1) v(xdut.phi2) i(VDD) v(vdd)
 .endc
 .end
