@@ -15,8 +15,11 @@ Whole-circuit runs crawled at a 20 ps step
 
 XSPICE tightened the time step for the whole circuit
    With any A device in the netlist ngspice lowers ``trtol`` from 7 to 1, which tripled the
-   points of a cycle. The decks set ``xtrtol``, the override that ngspice reads, back to 7.
-   Looser values (14 and 20) stopped whole-circuit runs with a time step too small, see below.
+   points of a cycle. The decks set ``xtrtol``, the override that ngspice reads. 20 stopped
+   whole-circuit runs with a time step too small (see below). 14 took 23,190 Newton iterations
+   and 4,125 points for 22 cycles at tt against 30,791 and 6,205 at 7, and a whole clean record
+   at tt ran through with a band of 0.51 mV and 323 uW, so the decks use 14. ``reltol=2e-3``
+   saved as much alone, but with ``xtrtol=14`` it stopped at 117 ns.
 
 ``reltol=1e-4`` doubled the cost of every cycle
    The phase generator alone took 3,084 points for 100 ns at ``reltol=1e-4`` and 1,185 at
@@ -31,17 +34,51 @@ Eleven delay cells set a third of every cycle's time points
    dropped from 1,184 to 956 points. The same profile then took 284 CPU-seconds. The gate loads
    cost about 25 uW at tt.
 
-Open: time step too small at ss_cold in the clean bench
-   The clean bench at ss_cold stopped at 1.525 us (cycle 76), about 1 ns into the clean packet
-   window, with ``xtrtol=7`` and ``reltol=1e-3`` in the CI run of this landing. Every such stop
-   seen so far fell at a packet edge of ``qsrc_bidir`` or ``qsrc_up``, whose boost drivers have
-   a 0.15/2 um pull-down on a slowly falling gate. The cause is not found yet.
+Time step too small at the dirty source's packet edges
+   The clean bench at ss_cold stopped at 1.525 us (cycle 76) in the first cut's CI, at a packet
+   edge of ``qsrc_up``, whose bottom-plate pull-up had its gate discharged through a
+   0.15/2 um NMOS. A kit ``inv_4`` now drives the bottom plate through 2 kohm of rppd (0.5 ns).
+   The packet moved by under 0.2%, and a copy of the ss_cold clean deck ran past cycle 76 with
+   the rails within 0.3 mV of their setpoints. ``qsrc_bidir`` got the same change.
 
-Open: time step too small on the IBIAS node in a mismatch sample
-   The fourth mismatch sample of the clean bench at tt stopped at 3.26 us with ngspice naming
-   node ``ibias``, which the harness drives from an ideal 20 uA source straight into the OTA's
-   diode-connected NMOS. A bias line with some capacitance, as on a chip, is the first thing to
-   try.
+Time step too small on the IBIAS node
+   The ideal 20 uA source of the harness drove the OTA's bare diode node, and mismatch sample 4
+   of the clean bench stopped at 3.26 us. A 50/5 um MOS gate capacitor (2.6 pF) on the joined
+   gate and drain gives the bias line a single pole at 16 to 20 MHz, as a chip would have it.
+   Sample 4 then ran past 3.3 us. The OTA's phase margins did not move (86.0, 99.2 and
+   77.8 deg).
+
+Time step too small on node vinp at cycle 70 of the start-up run
+   With both weak spots above mended, the start-up run at tt still stopped at 1.424 us, about
+   2.4 ns after an input step, with ngspice naming node vinp, and so did a copy with
+   ``itl4=50``. A copy with ``rshunt=1e12`` ran past it, so every run now sets that shunt. It
+   drains about 0.02 fC a cycle from a clean rail, against packets of 4.5 fF and more.
+
+Comparator decisions near the trip point set by the time step
+   At ``reltol=1e-3`` a clean comparator's decision within about 0.3 mV of its trip point
+   depended on truncation error, which showed up in the ``cmp_clean`` bench as wrong decisions
+   and as 0.1 to 0.5 mV of hysteresis. At ``reltol=1e-4`` every decision repeats, and 0 V probes
+   in series with both inputs showed the real input memory under 3 uV. The comparator bench sets
+   ``reltol=1e-4``. The whole-circuit runs stay at ``1e-3``, so their clean decisions near the
+   trip point carry this numerical scatter, much as a real comparator carries its noise.
+
+Open: time step too small in most whole-circuit runs at ``xtrtol=14``
+   In the CI run of commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``), the clean runs at ss_cold
+   (2.94 us) and ff_hot (2.26 us), four of the five clean mismatch samples and all three
+   start-up runs stopped with a time step too small, mostly with the cause unrecorded. The clean
+   run at tt, the dark run at ff_hot and every dirty run went through. The first cut, at
+   ``xtrtol=7`` without the shunt, lost two of eight clean runs. The looser truncation limit is
+   the first suspect, but CI at ``xtrtol=7`` would take about two hours, so the stops must be
+   found at their cause (the rejected steps before each stop show the node) before the limit
+   is tightened again.
+
+Fifteen settling cycles were too few
+   With the reservoirs preset at their setpoints, the clean pair still moves by up to 3.5 mV in
+   the first 20 cycles, because the clean rails follow the dirty rails' packets until the
+   shorts open and then walk back at one clean packet a cycle. Cutting the clean bench's
+   settling from 30 to 15 cycles put that walk into the measured window (1.51 mV at tt against
+   0.46 mV from cycle 30 on, in the CI record of commit 72ee8b3), and the record was also three
+   phases short. The bench is back at 30 settling cycles.
 
 Operating point of the phase generator failed at ss_cold
    The latches in the kit cells have no unique DC solution. Whole-circuit decks start with
@@ -138,13 +175,40 @@ Trip point depended on the idle time
    The preamplifier's source node floated between decisions and drifted back over tens of ns.
    It is now reset to the rail.
 
-Open: ``cmp_clean_p`` trip point drifts between decisions at tt and ff_hot
-   Decisions 60 to 240 ns after the first one do not follow the first trip point, by more than
-   1 mV, in the ``cmp_clean`` block bench. It passes at ss_cold. In the whole circuit at tt the
-   clean VREFM rail fell about 0.1 mV a cycle, from 249.6 to 228.6 mV over 200 cycles, while the
-   VREFP loop held its rail within 0.5 mV, so the band came out at 17.8 mV. Until the cause is
-   found, the core's VREFM loop decides with ``cmp_latch_p`` and holds the decision in two NOR
-   latches.
+``cmp_clean_p`` trip point drifted between decisions at tt and ff_hot
+   In the first cut's block bench, decisions 60 to 240 ns after the first did not follow the
+   first trip point by more than 1 mV, and in the whole circuit at tt VREFM_C fell about 0.1 mV a
+   cycle. The comparator was rewritten (next note), and part of the drift was the numerical
+   scatter described under Simulation.
+
+Clean comparators remembered the previous decision
+   The first cut's ``cmp_clean_n`` left its second stage unreset while CK was low, so a
+   constant +2 mV input gave alternating answers. Both clean comparators now have a
+   dynamic-bias preamplifier (NMOS 64/0.5 um, PMOS 48/0.5 um pair, cap_cmim tail reset to the
+   rail), a preamplifier clock that ends when the latch has decided, and a StrongARM clocked
+   through two delay cells, with every node reset each cycle, and about 5 kohm of rppd into
+   1.2 pF of MOS capacitance on each input. At ``reltol=1e-4`` (see Simulation) they give no
+   wrong decision in 20 either side of the trip point, none at decimation 16, and 0.011 to
+   0.038 mV of hysteresis at tt, ss_cold and ff_hot.
+
+Open: clean comparator offset
+   Trip-point sigma over 6 samples at tt is at least 4.2 mV for ``cmp_clean_n`` and 2.35 mV
+   for ``cmp_clean_p``, against 2 mV. Attempts, each at tt:
+
+   1. StrongARM after the preamplifier, the preamplifier reset at the decision, 1 kohm
+      isolation: 0.48 mV of hysteresis and 35 wrong decisions for ``cmp_clean_n`` (at
+      ``reltol=1e-3``).
+   2. Isolation raised to 5 kohm: 0.16 mV and 13 (at ``reltol=1e-3``), then at ``reltol=1e-4``
+      every constant-input row met, the offset sigma 4.3 mV and 2.4 mV. Turning mismatch off
+      device by device showed the 1/0.13 um cross-coupled latch devices setting most of it,
+      seen through a preamplifier gain of about 5.
+   3. Cross-coupled devices of 4/0.13 um and a 2 um n latch tail: about 3.0 mV and 2.1 mV over
+      8 seeds in a hand deck, not yet enough. More preamplifier gain ahead of the latch is
+      needed too, and ``cmp_clean_p`` has the least delay margin at ss_cold (2.82 ns against
+      the 3.3 ns packet window).
+
+   Until they meet it, the core's clean loops decide with ``cmp_latch_n`` and ``cmp_latch_p``
+   behind ``cmp_hold``.
 
 Dirty StrongARMs scattered by 9 to 12 mV
    A trip-point search through the real source impedances (``cmp_trip`` bench, one decision a
@@ -203,6 +267,11 @@ VCM packets 16% short at ss_cold
    At 0.6 V and 1.08 V both halves of a transmission gate are barely on, and 0.3 um switches
    left 100 mV at the end of the window. 2 um gates leave 0.19 mV.
 
+The VREFP pull-down packet stopped short
+   ``qsrc_dn`` had an NMOS-only switch, enough at 0.25 V, but used as the 0.35 pF pull-down on
+   0.95 V it stopped near VDD - Vth and left 392 mV on its plate at ss_cold. A 2 um PMOS
+   completes the transfer: 344, 377 and 312 fC at tt, ss_cold and ff_hot.
+
 Boost drivers on a slowly falling gate
    ``qsrc_bidir`` and ``qsrc_up`` lifted the bottom plate through a pull-up whose gate fell
    through a 0.15/2 um NMOS, and whole-circuit runs stopped with a time step too small at
@@ -223,6 +292,16 @@ Residue off by 12 to 15 mV
 Second stage drew 450 uA instead of 350 uA
    A finger width different from the mirror's reference skewed the ratio. Both now use 5 um
    fingers.
+
+MDAC carried residue from one cycle to the next at ss_cold
+   The 2 um top-plate switches and the OTA's 2u/4u phi1 shorts, which sit near mid-rail where
+   both halves are barely on and whose resistance the Miller capacitors multiply, left up to
+   0.5 V of output difference after phi1, so each amplify phase started from the previous
+   residue. The first crossovers after idle cycles then pushed 23 and 11 fC into the clean
+   rails. 8 um top-plate switches and 6u/12u shorts cut the worst residue error at ss_cold from
+   13.6 to 2.9 mV (``mdac`` bench). Wider shorts (16u/32u) cut it further but raised the
+   crossover charge at tt, because the slow CMFB carries their common-mode injection past XO.
+   Open: 1.4 to 1.6 mV of memory at ss_cold and 4.3 mV at ss_cold_bcs.
 
 Floating nodes in the stability bench
    1 Tohm resistors could not hold the top plates, because the input pair's gate leakage moved
@@ -249,6 +328,16 @@ Packet-plate parasitics
    The first draw of the sources gave the up capacitor's top plate 11 fF against a 1 fF
    estimate. The capacitors now sit under their switches and the plate tracks run between
    supply tracks, 3.9 to 5.8 fF.
+
+The drawn clean VREFP StrongARM had a 3 mV offset
+   On the extracted core the clean VREFP comparator decided below for inputs up to +3.7 mV.
+   The CK track ran 4.2 um from the xp track on Metal3 with nothing between them for about
+   40 um, and sidewall coupling reaches that far, so CK coupled 0.76 fF onto xp and 0.18 fF
+   onto xn. Setting only those two equal in a copy of the extracted netlist brought the
+   decisions back to the schematic's. The ``below`` track beside xp (1.7 fF) added about 1 mV
+   of hysteresis. VDD shield tracks now run on both sides of the xp/xn pair, the ckd rail sits
+   above the inputs, and the clock drivers moved away from the latch. On the extracted core the
+   offset is now about +0.35 mV. Matching the latch nodes' total capacitance was not enough.
 
 Wire estimates refused by LVS
    The schematics carry ideal wire-load capacitors, which LVS cannot match. ``make core``

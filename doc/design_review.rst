@@ -155,12 +155,13 @@ those runs. B1 to B5 come from the runs and V1 to V7 from the reading.
        was not reset while CK was low. The block bench alternated the sign of its steps, so it
        could not see this.
      - serious
-     - Both comparators rewritten with every node reset each cycle. They still remember the
-       previous decision by 0.1 to 0.2 mV, so the clean loops decide with the StrongARMs of the
-       dirty loops (``cmp_latch_n``, ``cmp_latch_p``) behind a hold latch (``cmp_hold``) until
-       they pass. See ``signoff/pending``.
-     - ``cmp_clean`` block bench: constant input 0.2 mV either side of the trip point for 20
-       decisions, the same at decimation 16, and hysteresis, at every corner
+     - Both comparators rewritten with every node reset each cycle. Part of the alternation was
+       numerical: at ``reltol=1e-3`` a decision within 0.3 mV of the trip point is set by the
+       time step, so their bench runs at ``1e-4``. They now pass every constant-input row at
+       every corner but miss their 2 mV offset budget, so the clean loops decide with the
+       StrongARMs of the dirty loops behind a hold cell (``cmp_hold``) until they meet it.
+     - ``cmp_clean`` block bench, rows ``clean_cmp_errors_*``, ``clean_cmp_errors_idle_*``,
+       ``clean_cmp_hysteresis_*`` at every corner and ``clean_cmp_offset_*`` over samples
    * - B2
      - At ss_cold each crossover with D nonzero pushed 10 to 24 fC into VREFP_C, where Cs times
        the dirty-to-clean step explains 1 to 3 fC. The dirty PMOS switch's turn-off charge
@@ -180,8 +181,9 @@ those runs. B1 to B5 come from the runs and V1 to V7 from the reading.
    * - B4
      - 17.6 CPU-seconds a cycle, and CI took 91 minutes on 8 cores.
      - serious
-     - XO from four delay cells slowed by MOS gate load instead of eleven bare ones, and the
-       integration limits of the decks set from a profile. Cost and wall time in the README.
+     - XO from four delay cells slowed by MOS gate load instead of eleven bare ones, and
+       ``xtrtol=14``. 15.7 CPU-seconds a cycle with eight runs side by side, still over 8, and
+       the looser limit made most long runs stop (``signoff/pending``).
      - ``make profile``; CI wall time
    * - B5
      - The crossover fault reran the whole clean bench and was planted at a release only.

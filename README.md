@@ -16,61 +16,76 @@ Ringamp-Based Pipelined ADC with Fully Dynamic Reference Regulation and Stochast
 Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 
 ```
- VSETP_D   VSETM_D   VSETCM         VSETP_C       VSETM_C
-    |         |         |              |             |            nenreg_core
- cmp_latch_n cmp_latch_p cmp_latch_n  +-cmp_clean_n-+-cmp_clean_p----------------+
-    |         |         |             | qsrc_bidir    qsrc_bidir                 |
- qsrc_up   qsrc_dn   qsrc_vcm         | 100 pF        100 pF      start-up shorts|
- (boosted) (1 pF)    (30 fF)          |  VREFP_C      VREFM_C                    |
- 30 pF     20 pF     8 pF             |         xover_bank ----------------------+--> Cs bottom plates
-    |         |         |             +------------^                                   |
+ VSETP_D   VSETM_D   VSETCM         VSETP_C        VSETM_C
+    |         |         |              |              |           nenreg_core (drawn)
+ cmp_latch_n cmp_latch_p cmp_latch_n  +-cmp_latch_n--+-cmp_latch_p-+ cmp_hold each -+
+    |         |         |             | qsrc_bidir     qsrc_bidir                   |
+ qsrc_up   qsrc_dn   qsrc_vcm         | 100 pF         100 pF       start-up shorts |
+ (boosted) (1 pF)    (30 fF)          |  VREFP_C       VREFM_C                      |
+ + 0.35 pF pull-down on VREFP         |         xover_bank ------------------------+--> Cs bottom plates
+ 30 pF     20 pF     8 pF             +------------^                                     |
  qsrc_start chargers on VREFP_D, VREFM_D, VCM                          mdac + ota --> VOUTP/N
- CLK --> phasegen: phi1, phi2, PHI1E, PHI2E, XO (dlygate4sd3 chain), CKD, PKD, CKC (lgcp), PKC
- PD, DEC[3:0], dirty decisions --> nenreg_seq (d_cosim): RUN, AMP, ENC, chargers, shorts
+ CLK --> phasegen: phi1, phi2, PHI1E, PHI2E, XO (4 loaded delay cells), CKD, PKD, CKC (lgcp), PKC
+ PD, DEC[3:0], dirty decisions --> nenreg_seq (d_cosim): RUN, AMP, ENC, chargers, shorts, pull-down
 ```
 
 ## Results
 
-Every figure below is from the schematic, since nothing is drawn yet. CI means the sign-off run
-of `make check` on this landing (`build/signoff/nenreg/report.json` and `spec/table.md` hold
-its figures). Other figures come from single-corner runs named in the table.
+Every figure below is from the schematic unless it says otherwise. "CI" means the sign-off run
+of `.ci/run` on a clean clone of commit 72ee8b3 (`build/signoff/nenreg/report.json` and
+`spec/table.md` hold its figures). That commit's clean bench stopped its record three amplify
+phases short of the 15 settling and 200 measured ones it then asked for, so its tt figures
+below were taken from the same record with 30 settling and the remaining 182 measured phases,
+by `post/clean.py`'s own functions; the bench now runs 30 settling and 200 measured phases.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.77 mV, met | | | CI |
-| clean band, every corner | 1.5 mV | 0.77 mV | run stopped at cycle 76, time step too small | 15.2 mV | CI |
-| clean band, 5 mismatch samples at tt | 1.5 mV | 1.06, 27.3, 19.4, stopped, 18.4 mV | | | CI |
-| clean mean error (reported) | none | +3.6 mV | | +9.6 mV | CI |
-| dirty VREFP mean error | +-20 mV | +5.4 mV | +3.4 mV | +5.7 mV | CI |
-| dirty VREFM mean error | +-20 mV | +4.3 mV | -0.5 mV | +11.1 mV | CI |
-| dirty VREFP mean, 8 samples, 3 sigma | +-20 mV | -30.7 to +39.3 mV | | | CI |
-| dirty VREFM mean, 8 samples, 3 sigma | +-20 mV | +1.7 to +8.2 mV | | | CI |
-| start-up to the clean band | 300 cycles | 58 cycles | 67 cycles | not settled in 90 cycles | CI |
-| regulator power | 350 uW at tt | 218.9 uW | | 298.8 uW | CI |
-| OTA phase margin | 45 deg | 86.3 deg | 99.5 deg | 78.0 deg | CI |
-| CMFB phase margin | 45 deg | 94.8 deg | 86.3 deg | 97.3 deg | CI |
-| clean preamplifier noise (stretch) | 100 uV | 414 / 416 uV | | | `noise`, .noise estimate, VREFP / VREFM |
+| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV over 182 cycles | | | CI record, see above |
+| clean band, every corner | 1.5 mV | as above | stopped at 2.94 us, time step too small | stopped at 2.26 us, time step too small | CI |
+| clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 to 4 stopped at 1.52, 2.86, 1.68 and 3.28 us; sample 5 7.2 mV over 182 cycles | | | CI |
+| clean mean error (reported) | none | +0.14 mV | | | CI record |
+| dirty VREFP mean error | +-20 mV | +3.6 mV | +2.8 mV | +4.7 mV | CI |
+| dirty VREFM mean error | +-20 mV | -1.7 mV | -1.5 mV | -1.4 mV | CI |
+| dirty VREFP mean, 8 samples, 3 sigma | +-20 mV | -8.6 to +17.6 mV | | | CI |
+| dirty VREFM mean, 8 samples, 3 sigma | +-20 mV | -6.7 to +1.2 mV | | | CI |
+| start-up to the clean band | 300 cycles | stopped at 0.68 us, time step too small | stopped at 2.18 us | stopped at 1.84 us | CI |
+| dark start, VREFP_C and VREFM_C error after 150 cycles | +-5 mV (own rows) | | | -0.18 / -0.03 mV | CI |
+| regulator power | 350 uW at tt | 325.7 uW | | | CI record |
+| OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
+| CMFB phase margin | 45 deg | 94.9 deg | 86.4 deg | 97.4 deg | CI |
+| crossover injection into VREFP_C / VREFM_C | 3 fC (own rows) | 1.19 / 1.46 fC | 0.36 / 1.33 fC | 0.29 / 0.87 fC | CI |
+| dirty comparator offset sigma, 16 samples | 3 mV (own rows) | 2.97 mV VREFP, 2.60 mV VREFM | | | CI |
+| clean comparators, wrong decisions at +-0.2 mV, every cycle and at N = 16 | 0 (own rows) | 0 | 0 | 0 | CI, `cmp_clean` |
+| clean comparators, hysteresis n / p | 0.05 mV (own rows) | 0.013 / 0.021 mV | 0.020 / 0.007 mV | 0.035 / -0.002 mV | CI, `cmp_clean` |
+| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 4.5 mV n, 2.5 mV p | | | CI, `cmp_clean` |
+| clean preamplifier noise (stretch) | 100 uV | 78 / 50 uV | 68 / 36 uV | 91 / 69 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
 | SNDR loss, model | 1.5 dB | model not built yet | | | |
 | model agreement | 25% | model not built yet | | | |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
-| phi1 to phi2 non-overlap | | 406 ps | | 291 ps | CI, `clean` |
+| drawn core: DRC, LVS, each clean reservoir | 0, match, 88 to 115 pF | 0, match, 101.9 pF | 111.9 pF | 91.9 pF | CI, `signoff/nenreg_core.toml`, extracted |
 
-The clean VREFP loop is the weak point of this first cut. At ff_hot and in most mismatch
-samples VREFP_C drifts by 10 to 25 mV, because the 12 to 15 fC clean packets cannot return the
-charge that Cs carries across the crossover when the dirty rail sits several millivolts from the
-clean one. The clean VREFM loop, whose comparator is the PMOS StrongARM with a hold latch in
-this cut, settles to within about 0.2 mV of 250 mV at tt and ff_hot, but a warm start still
-begins 10 to 17 mV off, because the first dirty decisions can fire a charger.
+The clean loops hold 0.46 mV at tt once the shorted start has passed. During the first 20
+cycles the pair moves by up to 3.5 mV, because the clean rails follow the dirty rails' packets
+until the shorts open. The whole-circuit runs at the other corners and in four of the five
+mismatch samples stopped with a time step too small, so those rows have no figure yet; sample
+5 shows what the StrongARM stand-ins' offset does, a mean 4.4 mV off and a clean rail still
+walking to its trip point. The clean comparators with their integrating preamplifier pass
+every constant-input row at every corner but miss their offset budget, so they are not in the
+core yet. The whole-circuit rows run on the schematic core. The drawn core passes DRC and LVS
+in its own configuration (SIGNOFF PASS in CI), and `make extracted` runs the clean bench on it;
+that run has not been made yet. A 22-cycle run on the extracted core at tt kept VREFP_C within
+950.6 mV and VREFM_C within 250.3 mV at the end of the record, once a clock track next to a latch
+node had been shielded (see doc/design_notes.rst).
 
-The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and every
-part of the specification not built yet.
+The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and
+every part of the specification not built yet.
 
-A cycle of the whole circuit costs about 17 CPU-seconds with eight runs side by side on this
-machine, against the 2 CPU-seconds that the plan assumed: the clean bench at tt (235 cycles) took
-62 minutes in CI. The eleven-cell XO chain alone sets about 280 time points a cycle, and each
-point evaluates about 900 PSP transistors. CI on this machine took 91 minutes (5,432 s) on 8 cores, which would not fit in two hours on a 2-core machine. The crossover fault,
-which reruns the whole clean bench, is planted only at a release and by `make fault-crossover`,
-and it has not been run to the end yet.
+A cycle of the whole circuit costs about 14.5 CPU-seconds at tt with the machine full, from the
+CI record (about 52 CPU-minutes for 215 cycles), against 17.6 in the first cut and the 8 that
+the plan asks. `make profile` measures it with eight runs side by side. CI on this machine took
+88 minutes (5,295 s) on 8 cores, which would not fit in two hours on a 2-core machine.
+`make profile` on this landing gave 15.7 CPU-seconds a cycle with eight runs side by side, 149
+accepted and 39 rejected time points a cycle and 5.5 Newton iterations a point.
 
 ## Blocks
 
