@@ -1,7 +1,7 @@
 """Start-up time: cycles from the release of PD until the clean reference stays in its band."""
 import numpy as np
 
-from post.waves import MeasurementError, crossings, run_post, sample
+from post.waves import MeasurementError, phases_after_release, run_post, sample
 
 PERIOD_S = 20e-9
 BAND_V = 1.5e-3
@@ -39,15 +39,8 @@ def first_firing(start, decisions, window=FIRING_CYCLES):
 
 
 def measure(waves, period=PERIOD_S):
-    level = 0.5 * float(np.median(waves["vdd"]))
-    releases = crossings(waves["time"], waves["pd"], level, "fall")
-    if releases.size != 1:
-        raise MeasurementError(f"PD falls {releases.size} times, expected once")
-    instants = crossings(waves["time"], waves["phi2e"], level, "fall")
-    instants = instants[instants > releases[0]]
-    if instants.size < 2 * TAIL_SAMPLES:
-        raise MeasurementError(f"only {instants.size} amplify phases after PD")
-    cycles = np.ceil((instants - releases[0]) / period).astype(int)
+    level, release, instants = phases_after_release(waves, 2 * TAIL_SAMPLES)
+    cycles = np.ceil((instants - release) / period).astype(int)
     values = sample(waves["time"], waves["vrefp_c"] - waves["vrefm_c"], instants)
     cycle, centre = settle_cycle(cycles, values)
     if cycle is None:

@@ -57,6 +57,19 @@ def sample(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
+def phases_after_release(waves, minimum):
+    """Logic level, the one fall of PD, and the falling PHI2E edges after it (at least minimum)."""
+    level = 0.5 * float(np.median(waves["vdd"]))
+    releases = crossings(waves["time"], waves["pd"], level, "fall")
+    if releases.size != 1:
+        raise MeasurementError(f"PD falls {releases.size} times, expected once")
+    instants = crossings(waves["time"], waves["phi2e"], level, "fall")
+    instants = instants[instants > releases[0]]
+    if instants.size < minimum:
+        raise MeasurementError(f"only {instants.size} amplify phases after PD")
+    return level, releases[0], instants
+
+
 def nonoverlap(time, phi1, phi2, level):
     """Shortest gap between one phase falling and the other rising, in seconds."""
     gaps = []
