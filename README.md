@@ -33,24 +33,25 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 
 Every figure below is from the schematic unless it says otherwise. "CI" means the sign-off run
 of `.ci/run` on a clean clone of commit 72ee8b3 (`build/signoff/nenreg/report.json` and
-`spec/table.md` hold its figures). That commit's clean bench stopped its record three amplify
-phases short of the 15 settling and 200 measured ones it then asked for, so its tt figures
-below were taken from the same record with 30 settling and the remaining 182 measured phases,
-by `post/clean.py`'s own functions; the bench now runs 30 settling and 200 measured phases.
+`spec/table.md` hold its figures). That commit's clean bench asked for 15 settling cycles and
+stopped its record three amplify phases short, so its clean rows had no figure there. The bench
+is back at 30 settling and 200 measured cycles, and "tt run" means `make` (the clean bench at
+tt, `signoff sim signoff/nenreg.toml clean --corner tt`) on commit 6ed8d40, whose circuit and
+benches are those of this landing.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV over 182 cycles | | | CI record, see above |
-| clean band, every corner | 1.5 mV | as above | stopped at 2.94 us, time step too small | stopped at 2.26 us, time step too small | CI |
+| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV | | | tt run |
+| clean band, every corner | 1.5 mV | 0.46 mV (tt run) | stopped at 2.94 us, time step too small | stopped at 2.26 us, time step too small | CI |
 | clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 to 4 stopped at 1.52, 2.86, 1.68 and 3.28 us; sample 5 7.2 mV over 182 cycles | | | CI |
-| clean mean error (reported) | none | +0.14 mV | | | CI record |
+| clean mean error (reported) | none | +0.14 mV | | | tt run |
 | dirty VREFP mean error | +-20 mV | +3.6 mV | +2.8 mV | +4.7 mV | CI |
 | dirty VREFM mean error | +-20 mV | -1.7 mV | -1.5 mV | -1.4 mV | CI |
 | dirty VREFP mean, 8 samples, 3 sigma | +-20 mV | -8.6 to +17.6 mV | | | CI |
 | dirty VREFM mean, 8 samples, 3 sigma | +-20 mV | -6.7 to +1.2 mV | | | CI |
 | start-up to the clean band | 300 cycles | stopped at 0.68 us, time step too small | stopped at 2.18 us | stopped at 1.84 us | CI |
 | dark start, VREFP_C and VREFM_C error after 150 cycles | +-5 mV (own rows) | | | -0.18 / -0.03 mV | CI |
-| regulator power | 350 uW at tt | 325.7 uW | | | CI record |
+| regulator power | 350 uW at tt | 325.6 uW | | | tt run |
 | OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
 | CMFB phase margin | 45 deg | 94.9 deg | 86.4 deg | 97.4 deg | CI |
 | crossover injection into VREFP_C / VREFM_C | 3 fC (own rows) | 1.19 / 1.46 fC | 0.36 / 1.33 fC | 0.29 / 0.87 fC | CI |
