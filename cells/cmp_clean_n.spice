@@ -34,21 +34,28 @@ XMrn din pa VDD VDD sg13_lv_pmos w=1u l=0.13u
 * reset, which keeps the pair off.
 XMrcs cs pa VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMtail cs pa ct VSS sg13_lv_nmos w=4u l=0.13u
-XCt ct VSS cap_cmim w=11u l=11u
+XCt ct VSS cap_cmim w=13u l=13u
 XMrct ct pab VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* latch clock, about 0.7 ns after CK, once the preamplifier has built most of its gain
+* latch clock, about 1 ns after CK
+* The third cell lets the integrating nodes fall by about 0.35 V before the latch
+* fires, which roughly doubles the gain that divides the latch's offset. The decision
+* still lands well inside the packet window at ss_cold.
 XDck1 ckm CK VDD VSS sg13g2_dlygate4sd3_1
-XDck2 ckd ckm VDD VSS sg13g2_dlygate4sd3_1
+XDck2 ckm2 ckm VDD VSS sg13g2_dlygate4sd3_1
+XDck3 ckd ckm2 VDD VSS sg13g2_dlygate4sd1_1
 
 * StrongARM latch on the integrating nodes
 * Its pair sits near VDD, far inside its own headroom, and its offset is divided
 * by the preamplifier's gain.
-XMt2 ts ckd VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMsp xp din ts VSS sg13_lv_nmos w=4u l=0.5u
-XMsn xn dip ts VSS sg13_lv_nmos w=4u l=0.5u
-XMnp sa_p sa_n xp VSS sg13_lv_nmos w=1u l=0.13u
-XMnn sa_n sa_p xn VSS sg13_lv_nmos w=1u l=0.13u
+XMt2 ts ckd VSS VSS sg13_lv_nmos w=2u l=0.13u
+* pair wide enough to sit near weak inversion
+XMsp xp din ts VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XMsn xn dip ts VSS sg13_lv_nmos w=8u l=0.5u ng=2
+* The cross-coupled NMOS in series with the pair set most of the offset at
+* 1/0.13 um. 1.2 um2 at 0.3 um keeps them clear of the short-channel length spread.
+XMnp sa_p sa_n xp VSS sg13_lv_nmos w=4u l=0.3u
+XMnn sa_n sa_p xn VSS sg13_lv_nmos w=4u l=0.3u
 XMpp sa_p sa_n VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMpn sa_n sa_p VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMrxp xp ckd VDD VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -45,13 +45,16 @@ XDck2 ckdb ckm VDD VSS sg13g2_dlygate4sd3_1
 * StrongARM latch on the integrating nodes
 * Its pair sits near VSS, far inside its own headroom, and its offset is divided
 * by the preamplifier's gain.
-XMt2 ts ckdb VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMsp xp dip ts VDD sg13_lv_pmos w=4u l=0.5u
-XMsn xn din ts VDD sg13_lv_pmos w=4u l=0.5u
-XMpp sa_p sa_n xp VDD sg13_lv_pmos w=1u l=0.13u
-XMpn sa_n sa_p xn VDD sg13_lv_pmos w=1u l=0.13u
-XMnp sa_p sa_n VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMnn sa_n sa_p VSS VSS sg13_lv_nmos w=1u l=0.13u
+* tail sized for the delay at ss_cold
+XMt2 ts ckdb VDD VDD sg13_lv_pmos w=8u l=0.13u
+XMsp xp dip ts VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XMsn xn din ts VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XMpp sa_p sa_n xp VDD sg13_lv_pmos w=2u l=0.26u
+XMpn sa_n sa_p xn VDD sg13_lv_pmos w=2u l=0.26u
+* The NMOS pair turns on near its threshold, where its mismatch counts most. A longer
+* channel matches better and weakens it, at the cost of some regeneration speed.
+XMnp sa_p sa_n VSS VSS sg13_lv_nmos w=1.5u l=0.4u
+XMnn sa_n sa_p VSS VSS sg13_lv_nmos w=1.5u l=0.4u
 XMrxp xp ckdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMrxn xn ckdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMrsp sa_p ckdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u

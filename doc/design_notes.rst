@@ -207,8 +207,30 @@ Open: clean comparator offset
       needed too, and ``cmp_clean_p`` has the least delay margin at ss_cold (2.82 ns against
       the 3.3 ns packet window).
 
-   Until they meet it, the core's clean loops decide with ``cmp_latch_n`` and ``cmp_latch_p``
-   behind ``cmp_hold``.
+   4. Turning mismatch off by device group over 8 seeds showed what sets it. In ``cmp_clean_n``
+      the 1/0.13 um cross-coupled NMOS in series with the latch pair gave 4.3 mV, the latch
+      pair 1.6 mV and the preamplifier pair 0.95 mV. In ``cmp_clean_p`` the cross-coupled
+      PMOS gave 1.6 mV, the cross-coupled NMOS 0.95 mV and the preamplifier pair 0.85 mV. The
+      preamplifier gain when the latch fires was only about 3.4 at tt (2.4 for ``cmp_clean_p``
+      at ss_cold). The latch devices grew (n: 8/0.5 um pair, 4/0.3 um cross-coupled NMOS, 2 um
+      tail; p: 8/0.5 um pair, 2/0.26 um cross-coupled PMOS, 1.5/0.4 um cross-coupled NMOS,
+      8 um tail), and ``cmp_clean_n`` fires its latch one delay cell later with a 13 um tail
+      capacitor. The ``cmp_clean`` bench's 4 samples at tt give 1.17 and 1.69 mV, and 8 seeds
+      give 1.60 and 1.98 mV, so ``cmp_clean_p`` has no real margin. Every constant-input row
+      still holds at tt, ss_cold and ff_hot, but ``cmp_clean_n`` now has 0.10 mV of hysteresis
+      at tt and 0.17 mV at ff_hot against 0.05 mV. The later latch clock and the larger latch
+      pair came in together, and which one causes it has not been isolated. Power for both rose
+      from 38.5 to 53 uW at tt, and ``cmp_clean_p`` decides in 1.56 ns at ff_hot, 0.38 ns
+      before its packet window.
+
+   A smaller integrating capacitor raised ``cmp_clean_p``'s gain, but the integrating nodes
+   then rose far enough to starve its PMOS latch pair and the decision took 2.6 ns at tt. A
+   2/0.5 um cross-coupled NMOS cut that pair's share by three but pushed the delay at ss_cold
+   past the packet window.
+
+   Until both rows hold, the core's clean loops decide with ``cmp_latch_n`` and ``cmp_latch_p``
+   behind ``cmp_hold``. Their 5 kohm rppd input resistors must also give way to series MOS
+   before they go into the whole circuit (see Simulation).
 
 Dirty StrongARMs scattered by 9 to 12 mV
    A trip-point search through the real source impedances (``cmp_trip`` bench, one decision a
