@@ -1,17 +1,14 @@
 * StrongARM comparator with NMOS input pair, for the dirty VREFP and VCM loops
 * Defaults are the VREFP sizes; VCM has no offset budget and takes the small ones.
-.subckt cmp_latch_n INP INN CK OUTP OUTN VDD VSS wp=24u ngp=8 wl=16u ll=0.26u ngl=4 wt=4u wr=20u
+.subckt cmp_latch_n INP INN CK OUTP OUTN VDD VSS wp=24u ngp=8 wl=16u ll=0.26u ngl=4 wt=4u
 
 * input isolation
 * The setpoint pin has only 2 pF behind 1 kohm while the rail side has a
 * reservoir, so the pair's channel charge would move the two inputs by different
 * amounts (about 4 mV of offset). Each input first lands on its own 1.2 pF, so
 * the charge arrives as common mode and leaks out only after the decision.
-* The series element is a PMOS held on, about 1 kohm at 0.95 V for 20 um (2 kohm for the
-* 10 um drawn in the core). With the kit's poly resistor here whole-circuit runs stopped
-* with a time step too small at the setpoint node.
-XMRinp INP VSS ip VDD sg13_lv_pmos w={wr} l=1u
-XMRinn INN VSS in VDD sg13_lv_pmos w={wr} l=1u
+XRinp INP ip VSS rppd w=1u l=3.8u
+XRinn INN in VSS rppd w=1u l=3.8u
 XCinp VSS ip VSS VSS sg13_lv_nmos w=10u l=10u
 XCinn VSS in VSS VSS sg13_lv_nmos w=10u l=10u
 

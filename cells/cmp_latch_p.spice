@@ -4,10 +4,8 @@
 * input isolation
 * The pair's channel charge lands on 1.2 pF per input as common mode instead of
 * moving the 2 pF setpoint pin against the reservoir.
-* series NMOS held on, about 1 kohm at 0.25 V; the kit's poly resistor stopped
-* whole-circuit runs with a time step too small at the setpoint node
-XMRinp INP VDD ip VSS sg13_lv_nmos w=4u l=1u
-XMRinn INN VDD in VSS sg13_lv_nmos w=4u l=1u
+XRinp INP ip VDD rppd w=1u l=3.8u
+XRinn INN in VDD rppd w=1u l=3.8u
 XCinp VDD ip VDD VDD sg13_lv_pmos w=10u l=10u
 XCinn VDD in VDD VDD sg13_lv_pmos w=10u l=10u
 

@@ -6,7 +6,7 @@
 * The integrating-preamplifier comparators do not yet hold a constant input's decision from
 * cycle to cycle, so each clean loop decides with its dirty loop's StrongARM for now and holds
 * the result through idle cycles.
-XCMPP VREFP_C VSETP_C CKC rawap rawbp VDD VSS cmp_latch_n wr=10u
+XCMPP VREFP_C VSETP_C CKC rawap rawbp VDD VSS cmp_latch_n
 XHLDP rawap rawbp RST abovep belowp VDD VSS cmp_hold
 XSRCP VREFP_C PKC belowp abovep VDD VSS qsrc_bidir
 * 100 pF: 16 units of 64.55 um square, as drawn

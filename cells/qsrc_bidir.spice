@@ -16,10 +16,11 @@ XMxun top_u xu_n RAIL VSS sg13_lv_nmos w=0.3u l=0.13u
 XMxup top_u xu_b RAIL VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * up bottom plate driver
-* A weak inverter lifts the bottom plate in about 0.5 ns, so the top plate, already on RAIL,
-* overshoots little. Its gate is driven by the boost latch with a sharp edge.
-XMlp bot_u boost_b VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-XMln bot_u boost_b VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+* A kit inverter lifts the bottom plate through 50 kohm, so it rises with a 0.5 ns time
+* constant and the top plate, already on RAIL, overshoots little. The earlier long-L pull-down
+* on a slowly falling gate was where whole-circuit runs stopped with a time step too small.
+Xlift lift boost_b VDD VSS sg13g2_inv_1
+XRlift lift bot_u VSS rhigh w=0.5u l=18.4u
 
 * up sequencer and boost latch
 Xenu en_ub PK UP VDD VSS sg13g2_nand2_1

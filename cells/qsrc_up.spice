@@ -13,12 +13,14 @@ XMpre top pre_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 * PMOS alone is enough, the top plate never goes below the 0.95 V rail
 XMxf top xf_b RAIL VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
-* bottom plate driver, about 1 kohm each way, so the lift takes about 0.5 ns
-* while the transfer switch holds the top plate on RAIL
+* bottom plate driver
+* A kit inverter lifts the bottom plate through 2 kohm of rppd, a time constant near 0.5 ns,
+* while the transfer switch holds the top plate on RAIL. A long-L pull-down on a slowly falling
+* gate drove it before, and whole-circuit runs stopped there with a time step too small.
 * When the precharge returns the top plate to VDD, the bottom plate briefly rises VDD - RAIL
-* above VDD, a few hundred millivolts across the PMOS drain junction.
-XMlp bot boost_b VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMln bot boost_b VSS VSS sg13_lv_nmos w=1u l=0.13u
+* above VDD. Only the resistor and the capacitor see it.
+Xlift lift boost_b VDD VSS sg13g2_inv_4
+XRlift lift bot VSS rppd w=1u l=7.5u
 
 * switch sequencer
 Xen en_b PK UP VDD VSS sg13g2_nand2_1

@@ -548,7 +548,7 @@ Q_NTAP_X = 6.5
 Q_RIGHT = 25.5
 Q_CAP_TOP = -6.0
 # The packet plates run between quiet supply tracks, away from RAIL and from each other.
-Q_RAILS = ['RAIL', 'VDD', 'top_u', 'VSS', 'top_d', 'bot_u']
+Q_RAILS = ['RAIL', 'VDD', 'top_u', 'VSS', 'top_d', 'lift', 'bot_u']
 Q_TRACKS = ['PK', 'UP', 'DN', 'en_ub', 'pre_ub', 'xu', 'xu_n', 'xu_b', 'boost', 'boost_b',
             'en_db', 'pre_d', 'xd', 'xd_n', 'xd_b']
 
@@ -563,18 +563,16 @@ Q_DEVICES = [
     ('MPU', 'pmos', 0.3, 0.13, 10.5, 'VDD', 'top_u', 'pre_ub'),
     ('MXUP', 'pmos', 0.3, 0.13, 12.5, 'RAIL', 'top_u', 'xu_b'),
     ('MXUN', 'nmos', 0.3, 0.13, 16.0, 'RAIL', 'top_u', 'xu_n'),
-    ('MLN', 'nmos', 0.15, 0.5, 17.5, 'VSS', 'bot_u', 'boost_b'),
-    ('MLP', 'pmos', 0.15, 0.5, 22.5, 'VDD', 'bot_u', 'boost_b'),
 ]
 
 # packet capacitor centres (x): under the top_d switches and under the top_u switches
 Q_CAP_X = {'down': 5.6, 'up': 14.3}
 
-# the lift inverter's PMOS sits in a well of its own right of the switches
-Q_LIFT_WELL = (20.19, 23.9)
-Q_LIFT_NTAP_X = 20.5
+# lift resistor, lying along the row right of the switches: 50 kohm of rhigh
+Q_LIFT = dict(x=19.0, y=0.5, w='0.5u', l='18.4u')
 
-# kit cell, x, pins; the two 'down' pins sit under their cell's output and leave downwards
+# kit cell, x, pins; the two 'down' pins sit under their cell's output and leave downwards,
+# and the lift inverter drives its resistor on the rail tracks
 Q_GATES = [
     ('sg13g2_nand2_1', 0.5, {'A': 'PK', 'B': 'UP', 'Y': 'en_ub'}),
     ('sg13g2_nand2_1', 2.42, {'A': 'en_ub', 'B': 'xu_b', 'Y': 'pre_ub'}),
@@ -588,6 +586,7 @@ Q_GATES = [
     ('sg13g2_nor2_1', 18.26, {'A': 'en_db', 'B': 'pre_d down', 'Y': 'xd'}),
     ('sg13g2_buf_1', 20.18, {'A': 'xd', 'X': 'xd_n'}),
     ('sg13g2_inv_1', 22.1, {'A': 'xd_n', 'Y': 'xd_b'}),
+    ('sg13g2_inv_1', 23.54, {'A': 'boost_b', 'Y': 'lift rail'}),
 ]
 Q_JOGS = {'en_ub': 5.6, 'pre_d': 18.9}
 
@@ -689,10 +688,6 @@ def charge_source(d, caps):
     d.dot('Metal1', 'Metal2', Q_NTAP_X + 0.5, 0.5)
     land('VDD', Q_NTAP_X + 0.5, 0.5, q_rail_y('VDD'))
     d.box('NWell', Q_WELL[0], -0.31, Q_WELL[1], 1.3)
-    d.pcell('ntap1', Q_LIFT_NTAP_X, 0.0, w='1u', l='1u')
-    d.dot('Metal1', 'Metal2', Q_LIFT_NTAP_X + 0.5, 0.5)
-    land('VDD', Q_LIFT_NTAP_X + 0.5, 0.5, q_rail_y('VDD'))
-    d.box('NWell', Q_LIFT_WELL[0], -0.31, Q_LIFT_WELL[1], 1.3)
 
     # switch row
     for name, kind, w, l, x, source, drain, gate in Q_DEVICES:
@@ -707,6 +702,17 @@ def charge_source(d, caps):
         d.box('Metal4', xg - 0.15, yg, xg + 0.15, y)
         d.dot('Metal3', 'Metal4', xg, y)
         reach.setdefault(('rail ' if gate in Q_RAILS else '') + gate, []).append(xg)
+
+    # lift resistor, turned to lie along x; its near end is bot_u
+    r = Q_LIFT
+    cell = d.layout.create_cell('rhigh', 'SG13_dev', dict(w=r['w'], l=r['l']))
+    turn = db.DCplxTrans(1.0, 270.0, False, r['x'], r['y'])
+    d.cell.insert(db.DCellInstArray(cell.cell_index(), turn))
+    ends = sorted((turn * s.dbbox()).center() for s in cell.shapes(d.layers['Metal1']).each())
+    for end, net in zip(ends, ('bot_u', 'lift')):
+        x, y = snap(end.x), snap(end.y)
+        d.dot('Metal1', 'Metal2', x, y)
+        land(net, x, y, q_rail_y(net))
 
     # packet capacitors
     (up, down) = caps
@@ -757,7 +763,7 @@ def charge_source(d, caps):
 
 
 # comparators
-# Same scheme again, with a third row of passives (series MOS held on and gate-capacitor MOS)
+# Same scheme again, with a third row of passives (input resistors and gate-capacitor MOS)
 # under the rail tracks. Input pairs and their charge dummies are split in halves placed
 # A B B A about one centre. Gates that sit on a rail net drop to it on Metal4 ('down'); a
 # 'both' gate also carries its net up to the drivers. 'low' pins drop to the lower tracks,
@@ -831,14 +837,13 @@ LATCH_N = {
     ],
     # passives under the rail tracks: kind, x, nets
     'passives': [
-        ('ntap', 0.5, ('VDD',)),
-        ('pmos res', 2.38, ('INP', 'ip', 'VSS', 10)),
-        ('pmos res', 4.9, ('INN', 'in', 'VSS', 10)),
-        ('nmos cap', 8.17, ('ip', 'VSS')),
-        ('nmos cap', 20.5, ('in', 'VSS')),
+        ('rppd', 2.0, ('INP', 'ip', 3.8)),
+        ('rppd', 4.5, ('INN', 'in', 3.8)),
+        ('nmos cap', 7.0, ('ip', 'VSS')),
+        ('nmos cap', 19.5, ('in', 'VSS')),
         ('ptap', 31.5, ('VSS',)),
     ],
-    'passive_well': (0.2, 7.1, 11.6),
+    'passive_well': None,
     # kit cell, x, pins
     # the latch's own inverters at the left end, the clock drivers at the right
     'gates': [
@@ -853,8 +858,8 @@ LATCH_N = {
 }
 
 # cmp_latch_p and its hold, the clean VREFM decision: the same with the wells exchanged
-# Its gate capacitors sit in a well on VDD, its series NMOS left of it. The well tap at the
-# centre of the pair keeps every PMOS within 20 um of a tap (LU.a).
+# Its input resistors and gate capacitors sit in a well on VDD. The well tap at the centre of
+# the pair keeps every PMOS within 20 um of a tap (LU.a).
 LATCH_P = {
     'name': 'clean_decision_p',
     'rails': LATCH_N['rails'],
@@ -886,14 +891,14 @@ LATCH_P = {
         ('MPN', 'pmos', 16, 0.26, 4, 60.5, 'dp', 'xn', 'xp', 'down'),
     ],
     'passives': [
-        ('nmos res', 0.3, ('INP', 'ip', 'VDD', 4)),
-        ('nmos res', 2.4, ('INN', 'in', 'VDD', 4)),
+        ('rppd', 2.0, ('INP', 'ip', 3.8)),
+        ('rppd', 4.5, ('INN', 'in', 3.8)),
         ('ntap', 6.2, ('VDD',)),
         ('pmos cap', 7.5, ('ip', 'VDD')),
         ('pmos cap', 20.3, ('in', 'VDD')),
         ('ntap', 33.0, ('VDD',)),
     ],
-    'passive_well': (4.6, 35.5, 11.6),
+    'passive_well': (1.4, 35.5, 11.6),
     'gates': [
         ('sg13g2_inv_4', 1.0, {'A': 'CK', 'Y': 'ckb'}),
         ('sg13g2_inv_2', 3.88, {'A': 'CK', 'Y': 'ckd'}),
@@ -982,17 +987,13 @@ def comparator(d, spec):
     # passives; their via stacks stand alone, so each is drawn 0.15 um2 for the metal area rule
     top = rail_of(spec, spec['rails'][-1]) - 1.2
     for kind, x, nets in spec['passives']:
-        if kind.endswith(' res'):
-            # series MOS held on: source, drain, gate, width
-            source, drain, gate, width = nets
-            pins = single_switch(d, kind.split()[0], width, 1, x, top - width - 0.6)
-            xg, yg = pins['gate']
-            d.via('Metal1', 'Metal4', xg - 0.25, yg - 0.15, xg + 0.25, yg + 0.15)
-            rise(gate, xg, yg)
-            for terminal, net in (('source', source), ('drain', drain)):
-                xs, ys = pins[terminal]
-                d.via('Metal1', 'Metal4', xs - 0.15, ys - 0.25, xs + 0.15, ys + 0.25)
-                rise(net, xs, ys)
+        if kind == 'rppd':
+            length = nets[2]
+            y = top - 0.73 - length
+            d.pcell('rppd', x, y, w='1u', l=f'{length}u')
+            for dx, dy, net in ((0.2, length + 0.28, nets[0]), (0.8, -0.28, nets[1])):
+                d.via('Metal1', 'Metal4', x + dx - 0.15, y + dy - 0.25, x + dx + 0.15, y + dy + 0.25)
+                rise(net, x + dx, y + dy)
         elif kind.endswith(' cap'):
             pins = single_switch(d, kind.split()[0], 10, 10, x, top - 10.6)
             xg, yg = pins['gate']
