@@ -62,15 +62,34 @@ Comparator decisions near the trip point set by the time step
    ``reltol=1e-4``. The whole-circuit runs stay at ``1e-3``, so their clean decisions near the
    trip point carry this numerical scatter, much as a real comparator carries its noise.
 
-Open: time step too small in most whole-circuit runs at ``xtrtol=14``
+Open: time step too small in long whole-circuit runs
    In the CI run of commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``), the clean runs at ss_cold
    (2.94 us) and ff_hot (2.26 us), four of the five clean mismatch samples and all three
-   start-up runs stopped with a time step too small, mostly with the cause unrecorded. The clean
-   run at tt, the dark run at ff_hot and every dirty run went through. The first cut, at
-   ``xtrtol=7`` without the shunt, lost two of eight clean runs. The looser truncation limit is
-   the first suspect, but CI at ``xtrtol=7`` would take about two hours, so the stops must be
-   found at their cause (the rejected steps before each stop show the node) before the limit
-   is tightened again.
+   start-up runs stopped with a time step too small. ngspice cut the step all the way to
+   1.25e-21 s, so Newton failed at any step, and mostly named no node. Every stop fell at a
+   switching instant: a packet window opening, XO, or a comparator settling. Saving every node
+   over the last 8 ns of the start-up run at tt (stop at 0.684 us) showed the clean VREFM
+   source starting an up packet, and a copy with ``itl4=100`` or ``gmin=1e-10`` stopped at the
+   same instant. These copies of failing decks ran past their stops:
+
+   * the kit resistors in switching paths (the rhigh lift of ``qsrc_bidir``, the rppd lift of
+     ``qsrc_up``, the comparators' rppd inputs) replaced by ideal resistors: start-up at tt
+     past 0.76 us, mismatch sample 1 past 1.72 us, clean at ff_hot past 1.2 us, clean at
+     ss_cold past 3.1 us, start-up at ff_hot to the end of its record, about 490 cycles with no
+     stop;
+   * ``xtrtol=7``: start-up at tt past 0.76 us.
+
+   With only the ``qsrc_bidir`` lift ideal, the ff_hot copy stopped at 1.00 us on node
+   ``vsetm_c`` and the ss_cold copy at 2.40 us in the dirty packet window. MOS devices in
+   place of those resistors (inverters driving the plates, series MOS held on at the
+   comparator inputs) did not help: the clean run at tt then stopped at 2.08 us on ``vsetm_c``
+   while the VREFM comparator's input pair kicked its inputs by 15 mV and PKC rose, and the
+   start-up run at tt at 1.96 us. With only the VREFM comparator's two series MOS replaced by
+   ideal resistors, that clean run ran to the end of its 2.3 us record. So the stops come from a nonlinear
+   element in series with a node that a switching event kicks, not from the r3_cmc model
+   alone, and the netlist keeps its kit resistors until the cause is found. Each change of
+   the deck moves every time point, which is why stops come and go with unrelated changes.
+   ``reltol=2e-3`` (with or without KLU) stopped the clean run at tt at 2.50 us, at XO.
 
 Fifteen settling cycles were too few
    With the reservoirs preset at their setpoints, the clean pair still moves by up to 3.5 mV in
@@ -229,8 +248,7 @@ Open: clean comparator offset
    past the packet window.
 
    Until both rows hold, the core's clean loops decide with ``cmp_latch_n`` and ``cmp_latch_p``
-   behind ``cmp_hold``. Their 5 kohm rppd input resistors must also give way to series MOS
-   before they go into the whole circuit (see Simulation).
+   behind ``cmp_hold``.
 
 Dirty StrongARMs scattered by 9 to 12 mV
    A trip-point search through the real source impedances (``cmp_trip`` bench, one decision a

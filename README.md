@@ -57,9 +57,9 @@ benches are those of this landing.
 | crossover injection into VREFP_C / VREFM_C | 3 fC (own rows) | 1.19 / 1.46 fC | 0.36 / 1.33 fC | 0.29 / 0.87 fC | CI |
 | dirty comparator offset sigma, 16 samples | 3 mV (own rows) | 2.97 mV VREFP, 2.60 mV VREFM | | | CI |
 | clean comparators, wrong decisions at +-0.2 mV, every cycle and at N = 16 | 0 (own rows) | 0 | 0 | 0 | CI, `cmp_clean` |
-| clean comparators, hysteresis n / p | 0.05 mV (own rows) | 0.013 / 0.021 mV | 0.020 / 0.007 mV | 0.035 / -0.002 mV | CI, `cmp_clean` |
-| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 4.5 mV n, 2.5 mV p | | | CI, `cmp_clean` |
-| clean preamplifier noise (stretch) | 100 uV | 78 / 50 uV | 68 / 36 uV | 91 / 69 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
+| clean comparators, hysteresis n / p | 0.05 mV (own rows) | 0.102 / 0.001 mV | 0.047 / 0.004 mV | 0.166 / 0.011 mV | `cmp_clean` bench run by hand on commit 8f8107b |
+| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.69 mV p (1.60 and 1.98 mV over 8 seeds) | | | the same |
+| clean preamplifier noise (stretch) | 100 uV | 80 / 55 uV (commit 8f8107b) | 68 / 36 uV | 91 / 69 uV | CI, `noise`, .noise estimate, VREFP / VREFM; ss_cold and ff_hot before the latch was enlarged |
 | SNDR loss, model | 1.5 dB | model not built yet | | | |
 | model agreement | 25% | model not built yet | | | |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
@@ -70,9 +70,12 @@ cycles the pair moves by up to 3.5 mV, because the clean rails follow the dirty 
 until the shorts open. The whole-circuit runs at the other corners and in four of the five
 mismatch samples stopped with a time step too small, so those rows have no figure yet; sample
 5 shows what the StrongARM stand-ins' offset does, a mean 4.4 mV off and a clean rail still
-walking to its trip point. The clean comparators with their integrating preamplifier pass
-every constant-input row at every corner but miss their offset budget, so they are not in the
-core yet. The whole-circuit rows run on the schematic core. The drawn core passes DRC and LVS
+walking to its trip point. The stops fall at switching instants. Copies of the failing decks
+with the kit resistors in switching paths made ideal ran about 490 cycles without a stop, but
+MOS devices in their place did not help, so the cause is not found yet (doc/design_notes.rst).
+The clean comparators with their integrating preamplifier now meet their offset rows on the
+bench's 4 samples, with little margin for `cmp_clean_p`, but `cmp_clean_n` has 0.10 to
+0.17 mV of hysteresis against 0.05 mV, so they are not in the core yet. The whole-circuit rows run on the schematic core. The drawn core passes DRC and LVS
 in its own configuration (SIGNOFF PASS in CI), and `make extracted` runs the clean bench on it;
 that run has not been made yet. A 22-cycle run on the extracted core at tt kept VREFP_C within
 950.6 mV and VREFM_C within 250.3 mV at the end of the record, once a clock track next to a latch
@@ -84,9 +87,11 @@ every part of the specification not built yet.
 A cycle of the whole circuit costs about 14.5 CPU-seconds at tt with the machine full, from the
 CI record (about 52 CPU-minutes for 215 cycles), against 17.6 in the first cut and the 8 that
 the plan asks. `make profile` measures it with eight runs side by side. CI on this machine took
-88 minutes (5,295 s) on 8 cores, which would not fit in two hours on a 2-core machine.
-`make profile` on this landing gave 15.7 CPU-seconds a cycle with eight runs side by side, 149
-accepted and 39 rejected time points a cycle and 5.5 Newton iterations a point.
+88 minutes (5,295 s) on 8 cores, and the landing of commit b6b8d45 took 82 minutes (4,938 s),
+which would not fit in two hours on a 2-core machine. Both are short only because most long
+runs stop early: with every record run to its end, CI would take about two hours on 8 cores.
+`make profile` on commit b6b8d45 gave 15.7 CPU-seconds a cycle with eight runs side by side,
+149 accepted and 39 rejected time points a cycle and 5.5 Newton iterations a point.
 
 ## Blocks
 
