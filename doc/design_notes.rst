@@ -77,7 +77,8 @@ Open: time step too small in long whole-circuit runs
      past 0.76 us, mismatch sample 1 past 1.72 us, clean at ff_hot past 1.2 us, clean at
      ss_cold past 3.1 us, start-up at ff_hot to the end of its record, about 490 cycles with no
      stop;
-   * ``xtrtol=7``: start-up at tt past 0.76 us.
+   * ``xtrtol=7``: start-up at tt past 0.76 us, and the clean run at tt with the MOS
+     replacements below past its 2.08 us stop.
 
    With only the ``qsrc_bidir`` lift ideal, the ff_hot copy stopped at 1.00 us on node
    ``vsetm_c`` and the ss_cold copy at 2.40 us in the dirty packet window. MOS devices in
@@ -378,6 +379,16 @@ The drawn clean VREFP StrongARM had a 3 mV offset
    of hysteresis. VDD shield tracks now run on both sides of the xp/xn pair, the ckd rail sits
    above the inputs, and the clock drivers moved away from the latch. On the extracted core the
    offset is now about +0.35 mV. Matching the latch nodes' total capacitance was not enough.
+
+Open: the extracted core misses the band and the power at tt
+   ``make extracted`` (the clean bench at tt on the extracted core) on commit 1aeec37 gave a
+   band of 1.51 mV against 1.0 mV, a mean error of -2.28 mV and 358.5 uW against 350 uW, where
+   the schematic core gives 0.46 mV, +0.14 mV and 325.6 uW. VREFM_C walks from 251.2 mV at
+   0.6 us to about 252.8 mV by 1 us and stays there, while VREFP_C stays within 0.8 mV of
+   950 mV, so the drawn VREFM comparator, or a charge that its wiring adds to the clean VREFM
+   loop, sets its trip point about 2.8 mV high. The 33 uW more come from the drawn wiring's
+   capacitance. Neither has been traced yet; the first step is the ``core`` bench's VREFM
+   decision at a known input on the extracted netlist, as was done for VREFP.
 
 Wire estimates refused by LVS
    The schematics carry ideal wire-load capacitors, which LVS cannot match. ``make core``

@@ -41,7 +41,7 @@ benches are those of this landing.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV | | | tt run |
+| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV; 1.51 mV on the extracted core | | | tt run; `make extracted` on commit 1aeec37 |
 | clean band, every corner | 1.5 mV | 0.46 mV (tt run) | stopped at 2.94 us, time step too small | stopped at 2.26 us, time step too small | CI |
 | clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 to 4 stopped at 1.52, 2.86, 1.68 and 3.28 us; sample 5 7.2 mV over 182 cycles | | | CI |
 | clean mean error (reported) | none | +0.14 mV | | | tt run |
@@ -76,10 +76,11 @@ MOS devices in their place did not help, so the cause is not found yet (doc/desi
 The clean comparators with their integrating preamplifier now meet their offset rows on the
 bench's 4 samples, with little margin for `cmp_clean_p`, but `cmp_clean_n` has 0.10 to
 0.17 mV of hysteresis against 0.05 mV, so they are not in the core yet. The whole-circuit rows run on the schematic core. The drawn core passes DRC and LVS
-in its own configuration (SIGNOFF PASS in CI), and `make extracted` runs the clean bench on it;
-that run has not been made yet. A 22-cycle run on the extracted core at tt kept VREFP_C within
-950.6 mV and VREFM_C within 250.3 mV at the end of the record, once a clock track next to a latch
-node had been shielded (see doc/design_notes.rst).
+in its own configuration (SIGNOFF PASS in CI), and `make extracted` runs the clean bench on it.
+On commit 1aeec37 that run gave a band of 1.51 mV, a mean error of -2.28 mV and 358.5 uW at tt,
+against 0.46 mV, +0.14 mV and 325.6 uW on the schematic core: VREFM_C settles about 2.8 mV above
+its setpoint on the drawn core, and the drawn wiring costs 33 uW. Both are open
+(doc/design_notes.rst).
 
 The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and
 every part of the specification not built yet.
