@@ -241,7 +241,8 @@ Open: clean comparator offset
       at tt and 0.17 mV at ff_hot against 0.05 mV. The later latch clock and the larger latch
       pair came in together, and which one causes it has not been isolated. Power for both rose
       from 38.5 to 53 uW at tt, and ``cmp_clean_p`` decides in 1.56 ns at ff_hot, 0.38 ns
-      before its packet window.
+      before its packet window. In the CI run of commit 1aeec37 the noise bench gave 126 uV
+      for the VREFM preamplifier at ff_hot (69 uV before), over the 100 uV stretch goal.
 
    A smaller integrating capacitor raised ``cmp_clean_p``'s gain, but the integrating nodes
    then rose far enough to starve its PMOS latch pair and the decision took 2.6 ns at tt. A
@@ -387,8 +388,12 @@ Open: the extracted core misses the band and the power at tt
    0.6 us to about 252.8 mV by 1 us and stays there, while VREFP_C stays within 0.8 mV of
    950 mV, so the drawn VREFM comparator, or a charge that its wiring adds to the clean VREFM
    loop, sets its trip point about 2.8 mV high. The 33 uW more come from the drawn wiring's
-   capacitance. Neither has been traced yet; the first step is the ``core`` bench's VREFM
-   decision at a known input on the extracted netlist, as was done for VREFP.
+   capacitance. Neither has been traced yet. Read from the extracted netlist, the VREFM
+   decision cell's clock nets (``ckb`` and ``ckd``, which fall together) couple 0.76 fF into
+   ``xp`` and 0.53 fF into ``xn``, and ``ip`` sees 1.05 fF from ``xn`` where ``in`` sees
+   0.15 fF from ``xp``: the same kind of asymmetry that gave the drawn VREFP comparator 3 mV,
+   so it is the first suspect. The next step is that comparator's decision at a known input on
+   the extracted netlist, as was done for VREFP.
 
 Wire estimates refused by LVS
    The schematics carry ideal wire-load capacitors, which LVS cannot match. ``make core``

@@ -32,34 +32,32 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 ## Results
 
 Every figure below is from the schematic unless it says otherwise. "CI" means the sign-off run
-of `.ci/run` on a clean clone of commit 72ee8b3 (`build/signoff/nenreg/report.json` and
-`spec/table.md` hold its figures). That commit's clean bench asked for 15 settling cycles and
-stopped its record three amplify phases short, so its clean rows had no figure there. The bench
-is back at 30 settling and 200 measured cycles, and "tt run" means `make` (the clean bench at
-tt, `signoff sim signoff/nenreg.toml clean --corner tt`) on commit 6ed8d40, whose circuit and
-benches are those of this landing.
+of `.ci/run` on a clean clone of commit 1aeec37 with an empty HOME (`build/signoff/nenreg/report.json`
+and `spec/table.md` hold its figures); the commits after it change only documents and the
+pending list's wording. Its circuits are those of commit b6b8d45 except the two clean
+comparators, which are not in the whole circuit.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV; 1.51 mV on the extracted core | | | tt run; `make extracted` on commit 1aeec37 |
-| clean band, every corner | 1.5 mV | 0.46 mV (tt run) | stopped at 2.94 us, time step too small | stopped at 2.26 us, time step too small | CI |
+| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV; 1.51 mV on the extracted core | | | CI; `make extracted` on commit 1aeec37 |
+| clean band, every corner | 1.5 mV | 0.46 mV | stopped at 2.94 us, time step too small | stopped at 2.26 us, time step too small | CI |
 | clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 to 4 stopped at 1.52, 2.86, 1.68 and 3.28 us; sample 5 7.2 mV over 182 cycles | | | CI |
-| clean mean error (reported) | none | +0.14 mV | | | tt run |
+| clean mean error (reported) | none | +0.14 mV | | | CI |
 | dirty VREFP mean error | +-20 mV | +3.6 mV | +2.8 mV | +4.7 mV | CI |
 | dirty VREFM mean error | +-20 mV | -1.7 mV | -1.5 mV | -1.4 mV | CI |
 | dirty VREFP mean, 8 samples, 3 sigma | +-20 mV | -8.6 to +17.6 mV | | | CI |
 | dirty VREFM mean, 8 samples, 3 sigma | +-20 mV | -6.7 to +1.2 mV | | | CI |
 | start-up to the clean band | 300 cycles | stopped at 0.68 us, time step too small | stopped at 2.18 us | stopped at 1.84 us | CI |
 | dark start, VREFP_C and VREFM_C error after 150 cycles | +-5 mV (own rows) | | | -0.18 / -0.03 mV | CI |
-| regulator power | 350 uW at tt | 325.6 uW | | | tt run |
+| regulator power | 350 uW at tt | 325.6 uW | | | CI |
 | OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
 | CMFB phase margin | 45 deg | 94.9 deg | 86.4 deg | 97.4 deg | CI |
 | crossover injection into VREFP_C / VREFM_C | 3 fC (own rows) | 1.19 / 1.46 fC | 0.36 / 1.33 fC | 0.29 / 0.87 fC | CI |
 | dirty comparator offset sigma, 16 samples | 3 mV (own rows) | 2.97 mV VREFP, 2.60 mV VREFM | | | CI |
 | clean comparators, wrong decisions at +-0.2 mV, every cycle and at N = 16 | 0 (own rows) | 0 | 0 | 0 | CI, `cmp_clean` |
-| clean comparators, hysteresis n / p | 0.05 mV (own rows) | 0.102 / 0.001 mV | 0.047 / 0.004 mV | 0.166 / 0.011 mV | `cmp_clean` bench run by hand on commit 8f8107b |
-| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.69 mV p (1.60 and 1.98 mV over 8 seeds) | | | the same |
-| clean preamplifier noise (stretch) | 100 uV | 80 / 55 uV (commit 8f8107b) | 68 / 36 uV | 91 / 69 uV | CI, `noise`, .noise estimate, VREFP / VREFM; ss_cold and ff_hot before the latch was enlarged |
+| clean comparators, hysteresis n / p | 0.05 mV (own rows) | 0.102 / 0.001 mV | 0.047 / 0.004 mV | 0.166 / 0.011 mV | CI, `cmp_clean` |
+| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.69 mV p (1.60 and 1.98 mV over 8 seeds in a hand deck) | | | CI, `cmp_clean` |
+| clean preamplifier noise (stretch) | 100 uV | 80 / 55 uV | 68 / 37 uV | 93 / 126 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
 | SNDR loss, model | 1.5 dB | model not built yet | | | |
 | model agreement | 25% | model not built yet | | | |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
@@ -87,10 +85,11 @@ every part of the specification not built yet.
 
 A cycle of the whole circuit costs about 14.5 CPU-seconds at tt with the machine full, from the
 CI record (about 52 CPU-minutes for 215 cycles), against 17.6 in the first cut and the 8 that
-the plan asks. `make profile` measures it with eight runs side by side. CI on this machine took
-88 minutes (5,295 s) on 8 cores, and the landing of commit b6b8d45 took 82 minutes (4,938 s),
-which would not fit in two hours on a 2-core machine. Both are short only because most long
-runs stop early: with every record run to its end, CI would take about two hours on 8 cores.
+the plan asks. `make profile` measures it with eight runs side by side. CI took 88 minutes
+(5,295 s) on 8 cores for commit 72ee8b3, 82 minutes (4,938 s) at the landing of commit b6b8d45,
+and 101 minutes for commit 1aeec37 with other simulations sharing the machine. None of these
+would fit in two hours on a 2-core machine, and they are this short only because most long runs
+stop early: with every record run to its end, CI would take about two hours on 8 cores.
 `make profile` on commit b6b8d45 gave 15.7 CPU-seconds a cycle with eight runs side by side,
 149 accepted and 39 rejected time points a cycle and 5.5 Newton iterations a point.
 
