@@ -85,7 +85,9 @@ Open: time step too small in long whole-circuit runs
    place of those resistors (inverters driving the plates, series MOS held on at the
    comparator inputs) did not help: the clean run at tt then stopped at 2.08 us on ``vsetm_c``
    while the VREFM comparator's input pair kicked its inputs by 15 mV and PKC rose, and the
-   start-up run at tt at 1.96 us. With only the VREFM comparator's two series MOS replaced by
+   start-up run at tt at 1.96 us. The extra devices also changed the ``cmp_trip`` bench's
+   mismatch draw, which gave 3.21 and 3.30 mV of dirty offset sigma against 3 mV (2.97 and
+   2.60 mV on the present netlist). With only the VREFM comparator's two series MOS replaced by
    ideal resistors, that clean run ran to the end of its 2.3 us record. So the stops come from a nonlinear
    element in series with a node that a switching event kicks, not from the r3_cmc model
    alone, and the netlist keeps its kit resistors until the cause is found. Each change of
@@ -211,7 +213,7 @@ Clean comparators remembered the previous decision
    wrong decision in 20 either side of the trip point, none at decimation 16, and 0.011 to
    0.038 mV of hysteresis at tt, ss_cold and ff_hot.
 
-Open: clean comparator offset
+Open: clean comparator offset and hysteresis
    Trip-point sigma over 6 samples at tt is at least 4.2 mV for ``cmp_clean_n`` and 2.35 mV
    for ``cmp_clean_p``, against 2 mV. Attempts, each at tt:
 

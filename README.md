@@ -56,7 +56,7 @@ comparators, which are not in the whole circuit.
 | dirty comparator offset sigma, 16 samples | 3 mV (own rows) | 2.97 mV VREFP, 2.60 mV VREFM | | | CI |
 | clean comparators, wrong decisions at +-0.2 mV, every cycle and at N = 16 | 0 (own rows) | 0 | 0 | 0 | CI, `cmp_clean` |
 | clean comparators, hysteresis n / p | 0.05 mV (own rows) | 0.102 / 0.001 mV | 0.047 / 0.004 mV | 0.166 / 0.011 mV | CI, `cmp_clean` |
-| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.69 mV p (1.60 and 1.98 mV over 8 seeds in a hand deck) | | | CI, `cmp_clean` |
+| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.69 mV p (1.60 and 1.98 mV over 8 seeds in a trip-search deck that is not in the project) | | | CI, `cmp_clean` |
 | clean preamplifier noise (stretch) | 100 uV | 80 / 55 uV | 68 / 37 uV | 93 / 126 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
 | SNDR loss, model | 1.5 dB | model not built yet | | | |
 | model agreement | 25% | model not built yet | | | |
