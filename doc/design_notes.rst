@@ -383,19 +383,35 @@ The drawn clean VREFP StrongARM had a 3 mV offset
    above the inputs, and the clock drivers moved away from the latch. On the extracted core the
    offset is now about +0.35 mV. Matching the latch nodes' total capacitance was not enough.
 
-Open: the extracted core misses the band and the power at tt
-   ``make extracted`` (the clean bench at tt on the extracted core) on commit 1aeec37 gave a
-   band of 1.51 mV against 1.0 mV, a mean error of -2.28 mV and 358.5 uW against 350 uW, where
-   the schematic core gives 0.46 mV, +0.14 mV and 325.6 uW. VREFM_C walks from 251.2 mV at
-   0.6 us to about 252.8 mV by 1 us and stays there, while VREFP_C stays within 0.8 mV of
-   950 mV, so the drawn VREFM comparator, or a charge that its wiring adds to the clean VREFM
-   loop, sets its trip point about 2.8 mV high. The 33 uW more come from the drawn wiring's
-   capacitance. Neither has been traced yet. Read from the extracted netlist, the VREFM
-   decision cell's clock nets (``ckb`` and ``ckd``, which fall together) couple 0.76 fF into
-   ``xp`` and 0.53 fF into ``xn``, and ``ip`` sees 1.05 fF from ``xn`` where ``in`` sees
-   0.15 fF from ``xp``: the same kind of asymmetry that gave the drawn VREFP comparator 3 mV,
-   so it is the first suspect. The next step is that comparator's decision at a known input on
-   the extracted netlist, as was done for VREFP.
+The drawn clean VREFM StrongARM had a 2.8 mV offset
+   ``make extracted`` on commit 1aeec37 gave a band of 1.51 mV and a mean error of -2.28 mV
+   at tt, with VREFM_C settling about 2.8 mV above its setpoint. In the extracted netlist the
+   VREFM decision cell's ``ckd`` and ``ckb``, which fall together when CK rises, coupled
+   0.76 fF into ``xp`` and 0.53 fF into ``xn``. Three features of the drawing did it, each
+   found by moving it and extracting again: the ``ckd`` link column ran 2 um from the ``xp``
+   gate column (0.5 fF against 0.04 fF), the last ``ckb`` reset gate column ran 4 um from the
+   ``xn`` column with nothing between them (0.37 fF against 0.15 fF), and the CK inverter
+   beside the ``xn`` buffer reached ``xn`` through CK (0.16 fF against 0.03 fF). The latch
+   pair now sits 1.6 um further right with the ``ckd`` link midway between its two gate
+   columns, a VSS guard column stands between the reset gates and the ``xn`` column, and the
+   clock inverters are 1.2 um clear of the buffers. The clock charge into the pair is now
+   0.743 fF into ``xp`` against 0.732 fF into ``xn``, and ``ip`` sees 0.39 fF from ``xn``
+   (1.05 fF before). ``make extracted`` then gave a band of 0.74 mV and a mean error of
+   -0.37 mV at tt on the extracted core.
+
+Open: the extracted core draws 360 uW at tt
+   The same ``make extracted`` run gave 359.9 uW against 350 uW, where the schematic core
+   gives 325.6 uW. 0 V sources in series with each block's VDD pin, over 20 cycles of the
+   profile deck on the extracted core (tt), gave 108 uW for ``phasegen``, 97 uW for the core,
+   36, 30 and 12 uW for the VREFP, VREFM and VCM dirty comparators and 10 uW for the VREFP
+   dirty source. The extracted wiring spreads its 33 uW over many nets: from each net's
+   capacitance and its rising swing a cycle, CKC (50 fF) and PKC (31 fF) take about 2 to 3 uW
+   each, the crossover drivers' outputs about 5 uW and the two comparators' latch, tail and
+   integrating nodes about 14 uW. Each of the XO chain's four nodes carries a 2.7/2.7 um NMOS
+   and PMOS gate load. At about 15 fF/um2 of gate capacitance that is some 110 fF a node and
+   roughly 30 uW of the phase generator's share, an estimate not yet measured. No change has
+   been tried yet. The XO chain's loads and the comparators' rail lengths are the
+   first places to look.
 
 Wire estimates refused by LVS
    The schematics carry ideal wire-load capacitors, which LVS cannot match. ``make core``

@@ -876,8 +876,10 @@ LATCH_P = {
         ('MRDN', 'nmos', 0.5, 0.13, 1, 6.0, 'VSS', 'dn', 'ckb', 'up'),
         ('MRXP', 'nmos', 0.5, 0.13, 1, 8.0, 'VSS', 'xp', 'ckb', 'up'),
         ('MRXN', 'nmos', 0.5, 0.13, 1, 10.0, 'VSS', 'xn', 'ckb', 'up'),
-        ('MNP', 'nmos', 16, 0.26, 4, 12.0, 'VSS', 'xp', 'xn', 'both'),
-        ('MNN', 'nmos', 16, 0.26, 4, 16.0, 'VSS', 'xn', 'xp', 'both'),
+        # the latch pair 1.6 um right of the ip capacitor's gate column, with the ckd link
+        # midway between their two gate columns
+        ('MNP', 'nmos', 16, 0.26, 4, 13.0, 'VSS', 'xp', 'xn', 'both'),
+        ('MNN', 'nmos', 16, 0.26, 4, 16.6, 'VSS', 'xn', 'xp', 'both'),
         ('MDP1', 'pmos', 8, 0.5, 2, 22.8, 'ckd', 'ckd', 'ip', 'down'),
         ('MDN1', 'pmos', 8, 0.5, 2, 26.3, 'ckd', 'ckd', 'in', 'down'),
         ('MINP1', 'pmos', 8, 0.5, 2, 29.8, 'tail', 'dp', 'ip', 'down'),
@@ -899,14 +901,18 @@ LATCH_P = {
         ('ntap', 33.0, ('VDD',)),
     ],
     'passive_well': (1.4, 35.5, 11.6),
+    # the ckd driver's output drops onto the ckd link, between the latch's two gate columns
     'gates': [
-        ('sg13g2_inv_4', 1.0, {'A': 'CK', 'Y': 'ckb'}),
-        ('sg13g2_inv_2', 3.88, {'A': 'CK', 'Y': 'ckd'}),
-        ('sg13g2_buf_2', 5.8, {'A': 'xp', 'X': 'rawa low'}),
-        ('sg13g2_buf_2', 8.2, {'A': 'xn', 'X': 'rawb low'}),
+        ('sg13g2_buf_2', 1.0, {'A': 'xp', 'X': 'rawa low'}),
+        ('sg13g2_buf_2', 3.4, {'A': 'xn', 'X': 'rawb low'}),
+        ('sg13g2_inv_4', 7.0, {'A': 'CK', 'Y': 'ckb'}),
+        ('sg13g2_inv_2', 9.88, {'A': 'CK', 'Y': 'ckd'}),
     ] + hold_gates(21.0),
     'jogs': hold_jogs(21.0),
-    'links': {'ckd': 19.5},
+    'links': {'ckd': 16.23},
+    # a VSS column between the last ckb gate column and the xn column beside it: without it
+    # ckb reached xn 0.37 fF and xp 0.15 fF
+    'guards': [('VSS', 11.9, LOGIC_Y + 5.2)],  # up to the ckb track
 }
 
 
@@ -983,6 +989,11 @@ def comparator(d, spec):
         d.dot('Metal3', 'Metal4', x, rail_of(spec, net))
         reach.setdefault('rail ' + net, []).append(x)
         up(net, x, rail_of(spec, net))
+    # guard columns on a supply, from its rail up to a height
+    for net, x, y_top in spec.get('guards', []):
+        d.dot('Metal3', 'Metal4', x, rail_of(spec, net))
+        reach.setdefault('rail ' + net, []).append(x)
+        column(x, rail_of(spec, net), y_top)
 
     # passives; their via stacks stand alone, so each is drawn 0.15 um2 for the metal area rule
     top = rail_of(spec, spec['rails'][-1]) - 1.2
