@@ -39,7 +39,7 @@ comparators, which are not in the whole circuit.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV; 1.51 mV on the extracted core | | | CI; `make extracted` on commit 1aeec37 |
+| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV; 0.74 mV on the extracted core | | | CI; `make extracted` on commit e7b7f8f |
 | clean band, every corner | 1.5 mV | 0.46 mV | stopped at 2.94 us, time step too small | stopped at 2.26 us, time step too small | CI |
 | clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 to 4 stopped at 1.52, 2.86, 1.68 and 3.28 us; sample 5 7.2 mV over 182 cycles | | | CI |
 | clean mean error (reported) | none | +0.14 mV | | | CI |
@@ -75,10 +75,10 @@ The clean comparators with their integrating preamplifier now meet their offset 
 bench's 4 samples, with little margin for `cmp_clean_p`, but `cmp_clean_n` has 0.10 to
 0.17 mV of hysteresis against 0.05 mV, so they are not in the core yet. The whole-circuit rows run on the schematic core. The drawn core passes DRC and LVS
 in its own configuration (SIGNOFF PASS in CI), and `make extracted` runs the clean bench on it.
-On commit 1aeec37 that run gave a band of 1.51 mV, a mean error of -2.28 mV and 358.5 uW at tt,
-against 0.46 mV, +0.14 mV and 325.6 uW on the schematic core: VREFM_C settles about 2.8 mV above
-its setpoint on the drawn core, and the drawn wiring costs 33 uW. Both are open
-(doc/design_notes.rst).
+On commit e7b7f8f that run gave a band of 0.74 mV, a mean error of -0.37 mV and 359.9 uW at tt,
+against 0.46 mV, +0.14 mV and 325.6 uW on the schematic core. The band is met on the extracted
+core since the VREFM decision cell's clock wiring was balanced (it gave 1.51 mV and -2.28 mV on
+commit 1aeec37); the drawn wiring's 34 uW are open (doc/design_notes.rst).
 
 The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and
 every part of the specification not built yet.
