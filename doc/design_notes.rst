@@ -32,7 +32,8 @@ Eleven delay cells set a third of every cycle's time points
    comes from four ``sg13g2_dlygate4sd3_1`` each loaded with a 2.7/2.7 um NMOS and PMOS gate,
    4.04 ns at tt, 5.77 ns at ss_cold and 3.08 ns at ff_hot, and the phase generator's bench
    dropped from 1,184 to 956 points. The same profile then took 284 CPU-seconds. The gate loads
-   cost about 25 uW at tt.
+   cost about 40 uW at tt: a deck of the four loaded cells alone, clocked at 50 MHz, draws
+   48.6 uW, against 8.7 uW without the loads and 24.0 uW for eleven bare cells (3.8 ns).
 
 Time step too small at the dirty source's packet edges
    The clean bench at ss_cold stopped at 1.525 us (cycle 76) in the first cut's CI, at a packet
@@ -63,36 +64,58 @@ Comparator decisions near the trip point set by the time step
    trip point carry this numerical scatter, much as a real comparator carries its noise.
 
 Open: time step too small in long whole-circuit runs
-   In the CI run of commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``), the clean runs at ss_cold
-   (2.94 us) and ff_hot (2.26 us), four of the five clean mismatch samples and all three
-   start-up runs stopped with a time step too small. ngspice cut the step all the way to
-   1.25e-21 s, so Newton failed at any step, and mostly named no node. Every stop fell at a
-   switching instant: a packet window opening, XO, or a comparator settling. Saving every node
-   over the last 8 ns of the start-up run at tt (stop at 0.684 us) showed the clean VREFM
-   source starting an up packet, and a copy with ``itl4=100`` or ``gmin=1e-10`` stopped at the
-   same instant. These copies of failing decks ran past their stops:
+   In the CI runs since commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``) the clean runs at
+   ss_cold (2.94 us) and ff_hot (2.26 us), four of the five clean mismatch samples and all
+   three start-up runs stopped with a time step too small, the step cut to 1.25e-21 s and
+   mostly no node named. The stops are not a failure to converge at small steps. At a
+   regenerating loop the first attempt of a step can diverge, because the loop's Jacobian
+   under backward differences, C/h - g, nearly vanishes when the step h comes close to the
+   loop's C/g. The kit's OSDI models (PSP103, r3_cmc) do no voltage limiting, so the next
+   iterate lands at kilovolts, the PSP103 junction exponentials overflow and the iterate turns
+   into NaN. ngspice then retries with an eighth of the step but starts Newton from that last
+   iterate rather than from the accepted point, because the OSDI devices and the C elements
+   read the previous iterate in the predictor pass. Each retry therefore evaluates NaN down to
+   the minimum step of 1e-20 s (1e-11 of the 1 ns largest step), hence the 1.25e-21 s. The
+   NaN test records no node, so the message says "cause unrecorded" or repeats a node from an
+   earlier iteration.
 
-   * the kit resistors in switching paths (the rhigh lift of ``qsrc_bidir``, the rppd lift of
-     ``qsrc_up``, the comparators' rppd inputs) replaced by ideal resistors: start-up at tt
-     past 0.76 us, mismatch sample 1 past 1.72 us, clean at ff_hot past 1.2 us, clean at
-     ss_cold past 3.1 us, start-up at ff_hot to the end of its record, about 490 cycles with no
-     stop;
-   * ``xtrtol=7``: start-up at tt past 0.76 us, and the clean run at tt with the MOS
-     replacements below past its 2.08 us stop.
+   We followed the failing instants with a pass-through of the two OSDI libraries that reports
+   non-finite device outputs and leaves the arithmetic untouched, so each run stopped where the
+   plain run did. The runs are schematic, and the start-up decks come from
+   ``signoff sim signoff/nenreg.toml startup --samples 0``.
 
-   With only the ``qsrc_bidir`` lift ideal, the ff_hot copy stopped at 1.00 us on node
-   ``vsetm_c`` and the ss_cold copy at 2.40 us in the dirty packet window. MOS devices in
-   place of those resistors (inverters driving the plates, series MOS held on at the
-   comparator inputs) did not help: the clean run at tt then stopped at 2.08 us on ``vsetm_c``
-   while the VREFM comparator's input pair kicked its inputs by 15 mV and PKC rose, and the
-   start-up run at tt at 1.96 us. The extra devices also changed the ``cmp_trip`` bench's
-   mismatch draw, which gave 3.21 and 3.30 mV of dirty offset sigma against 3 mV (2.97 and
-   2.60 mV on the present netlist). With only the VREFM comparator's two series MOS replaced by
-   ideal resistors, that clean run ran to the end of its 2.3 us record. So the stops come from a nonlinear
-   element in series with a node that a switching event kicks, not from the r3_cmc model
-   alone, and the netlist keeps its kit resistors until the cause is found. Each change of
-   the deck moves every time point, which is why stops come and go with unrelated changes.
-   ``reltol=2e-3`` (with or without KLU) stopped the clean run at tt at 2.50 us, at XO.
+   ========================  ==========  ==============================================
+   Run                       Stop        Divergence in the failing attempt
+   ========================  ==========  ==============================================
+   ``startup`` at tt         684.4 ns    ``lift`` of the clean VREFM source at -55 kV,
+                                         then its boost latch at -8.9 MV
+   ``startup`` at ff_hot     1.842 us    ``cmp_hold`` of both clean comparators,
+                                         up to 10 MV
+   ``cmp_trip``, a mismatch  22.31 ns    latch of ``cmp_latch_n`` (the comparator
+   sample of an older                    netlist of that time) at -3.7 kV, then ``ck``
+   netlist                               at -37 GV
+   ========================  ==========  ==============================================
+
+   The rhigh's thermal node and bulk stayed at 0 V in the tt case. The kit resistors are smooth
+   through zero bias. Over +-2 mV at tt, ss_cold and ff_hot, rppd (1 um by 3.8 and 7.5 um) and
+   rhigh (0.5 um by 18.4 um) keep their conductance within 3e-8 of the zero-bias value, and the
+   AC conductance at 0 V matches the DC slope.
+
+   Any change of the deck moves the step sizes and with them the stop. Tying the bulk of the
+   ``qsrc_bidir`` rhigh to ``lift`` moved the tt start-up stop to 1.004 us, into the down
+   sequencer of the clean VREFP source, a loop of kit gates with no resistor in it. The earlier
+   copies that ran past their stops with ideal resistors, MOS devices, ``xtrtol=7`` or other
+   tolerances were therefore luck, and none of them went into the netlist. The fix belongs in
+   the simulator, where a rejected step must restart from the last accepted solution. When the
+   pass-through replaces a non-finite iterate by the last accepted solution, the tt start-up
+   run goes to the end of its 3.025 us record (44 cycles to the band, a figure from that
+   harness and not from sign-off) and the cmp_trip deck finishes all ten bisection steps. That
+   harness only tests the explanation. It is not in the project and is not used for sign-off,
+   so the rows that need these records stay pending with the reason marked as the tool's.
+
+   The ``cmp_trip`` bench went on bisecting with the previous step's decisions when a
+   transient stopped early. It now counts such transients and prints no trip point if there
+   was one, so the row fails.
 
 Fifteen settling cycles were too few
    With the reservoirs preset at their setpoints, the clean pair still moves by up to 3.5 mV in
@@ -117,8 +140,8 @@ Warm start began 15 mV low
    Several whole-circuit runs failed to converge, always at a packet edge, about 2.6 ns into
    phi2 or 1 ns into the clean packet window (355 ns into the clean bench at ss_cold, 155 ns into
    the start-up bench at tt). With trapezoidal integration the ss_cold case failed even with a
-   1 Tohm shunt on every node. The runs use ``method=gear``, ``reltol=1e-3`` and ``xtrtol=7``,
-   with no shunt.
+   1 Tohm shunt on every node. The runs use ``method=gear``, ``reltol=1e-3``, ``xtrtol=14``
+   and ``rshunt=1e12``.
 
 Top level
 ---------
@@ -404,14 +427,12 @@ Open: the extracted core draws 360 uW at tt
    gives 325.6 uW. 0 V sources in series with each block's VDD pin, over 20 cycles of the
    profile deck on the extracted core (tt), gave 108 uW for ``phasegen``, 97 uW for the core,
    36, 30 and 12 uW for the VREFP, VREFM and VCM dirty comparators and 10 uW for the VREFP
-   dirty source. The extracted wiring spreads its 33 uW over many nets: from each net's
+   dirty source. The extracted wiring spreads its 34 uW over many nets: from each net's
    capacitance and its rising swing a cycle, CKC (50 fF) and PKC (31 fF) take about 2 to 3 uW
    each, the crossover drivers' outputs about 5 uW and the two comparators' latch, tail and
-   integrating nodes about 14 uW. Each of the XO chain's four nodes carries a 2.7/2.7 um NMOS
-   and PMOS gate load. At about 15 fF/um2 of gate capacitance that is some 110 fF a node and
-   roughly 30 uW of the phase generator's share, an estimate not yet measured. No change has
-   been tried yet. The XO chain's loads and the comparators' rail lengths are the
-   first places to look.
+   integrating nodes about 14 uW. The XO chain's MOS gate loads take about 40 uW of the phase
+   generator's share (see the note on the eleven delay cells), so they are the first place to
+   look, ahead of the comparators' rail lengths. No change has been tried yet.
 
 Wire estimates refused by LVS
    The schematics carry ideal wire-load capacitors, which LVS cannot match. ``make core``

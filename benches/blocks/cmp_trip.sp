@@ -53,6 +53,7 @@ let hi_cm = 0.04
 let lo_p = -0.04
 let hi_p = 0.04
 let half = 0.5
+let stopped = 0
 foreach step 1 2 3 4 5 6 7 8 9 10
   let mid_n = (lo_n + hi_n)/2
   let mid_cm = (lo_cm + hi_cm)/2
@@ -64,6 +65,13 @@ foreach step 1 2 3 4 5 6 7 8 9 10
   alter vrail_cm dc = $&level_cm
   alter vrail_p dc = $&level_p
   tran 0.1n 36n 0 0.5n
+
+  * A transient that stops early leaves the decisions unread, and the search must not go on
+  * with the previous step's.
+  let reached = time[length(time) - 1]
+  if reached lt 35.9e-9
+    let stopped = stopped + 1
+  end
   meas tran dn find v(outp_n) at=34n > /dev/null
   meas tran dcm find v(outp_cm) at=34n > /dev/null
   meas tran dp find v(outp_p) at=34n > /dev/null
@@ -89,8 +97,12 @@ end
 let trip_n = (lo_n + hi_n)/2*1e3
 let trip_cm = (lo_cm + hi_cm)/2*1e3
 let trip_p = (lo_p + hi_p)/2*1e3
-echo "n_trip_mv = $&trip_n"
-echo "cm_trip_mv = $&trip_cm"
-echo "p_trip_mv = $&trip_p"
+if stopped gt 0
+  echo "cmp_trip: $&stopped of the ten transients stopped early, so no trip point is printed"
+else
+  echo "n_trip_mv = $&trip_n"
+  echo "cm_trip_mv = $&trip_cm"
+  echo "p_trip_mv = $&trip_p"
+end
 .endc
 .end
