@@ -68,9 +68,12 @@ cycles the pair moves by up to 3.5 mV, because the clean rails follow the dirty 
 until the shorts open. The whole-circuit runs at the other corners and in four of the five
 mismatch samples stopped with a time step too small, so those rows have no figure yet; sample
 5 shows what the StrongARM stand-ins' offset does, a mean 4.4 mV off and a clean rail still
-walking to its trip point. The stops fall at switching instants. Copies of the failing decks
-with the kit resistors in switching paths made ideal ran about 490 cycles without a stop, but
-MOS devices in their place did not help, so the cause is not found yet (doc/design_notes.rst).
+walking to its trip point. The stops fall at switching instants, where a regenerating loop can
+make one Newton attempt diverge. The kit's OSDI models do no voltage limiting, so the iterate
+turns into NaN, and ngspice retries every smaller step from that NaN instead of from the last
+accepted point. A pass-through of the OSDI libraries that restarts from the accepted point, outside the
+project, took the start-up run at tt to the end of its record, so those rows are pending as the
+tool's (doc/design_notes.rst).
 The clean comparators with their integrating preamplifier now meet their offset rows on the
 bench's 4 samples, with little margin for `cmp_clean_p`, but `cmp_clean_n` has 0.10 to
 0.17 mV of hysteresis against 0.05 mV, so they are not in the core yet. The whole-circuit rows run on the schematic core. The drawn core passes DRC and LVS
