@@ -68,10 +68,16 @@ XIlp lat_p sa_p VDD VSS sg13g2_inv_1
 XIln lat_n sa_n VDD VSS sg13g2_inv_1
 
 * output latches, held through any number of idle cycles, cleared by RST
-XSp up lat_p vp VDD VSS sg13g2_nor2_1
-XSpb vp up lat_n RST VDD VSS sg13g2_nor3_1
-XSn un lat_n vn VDD VSS sg13g2_nor2_1
-XSnb vn un lat_p RST VDD VSS sg13g2_nor3_1
+* The set inputs are buffered. Loaded directly by the latch, lat_p and lat_n saw a gate
+* load that depended on the held state, and through the inverters that reached sa_p and
+* sa_n as about 0.1 mV of hysteresis.
+XIbp lat_pb lat_p VDD VSS sg13g2_inv_1
+XIbn lat_nb lat_n VDD VSS sg13g2_inv_1
+XIrstb rstb RST VDD VSS sg13g2_inv_1
+XSp vp lat_pb up VDD VSS sg13g2_nand2_1
+XSpb up vp lat_nb rstb VDD VSS sg13g2_nand3_1
+XSn vn lat_nb un VDD VSS sg13g2_nand2_1
+XSnb un vn lat_pb rstb VDD VSS sg13g2_nand3_1
 XOp OUTP up VDD VSS sg13g2_inv_2
 XOn OUTN un VDD VSS sg13g2_inv_2
 .ends cmp_clean_n

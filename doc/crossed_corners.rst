@@ -137,6 +137,20 @@ VCM comparator    +0.04        -0.04       +0.04         -0.04
 ``cmp_latch_p``   -0.12        -0.12       -0.20         -0.04
 ================= ============ =========== ============= ============
 
+The clean comparators ran the ``cmp_clean`` bench (schematic, nominal models) with the buffered
+output latches of ``cmp_clean_n``. Neither made a wrong decision at +-0.2 mV, every cycle or
+after 15 idle cycles, and every bracket closed. The delay is timed from CKC.
+
+=========================== ============ =========== ============= ============
+figure                      ss_cold_hv   ff_hot_lv   ss_cold_bcs   ff_hot_wcs
+=========================== ============ =========== ============= ============
+``cmp_clean_n`` hysteresis  -0.003 mV    0.002 mV    0.008 mV      0.017 mV
+``cmp_clean_p`` hysteresis  0.008 mV     0.010 mV    0.004 mV      0.012 mV
+``cmp_clean_n`` delay       1.40 ns      1.81 ns     2.21 ns       1.30 ns
+``cmp_clean_p`` delay       1.73 ns      2.08 ns     2.76 ns       1.62 ns
+power, n + p                61.9 uW      48.9 uW     36.6 uW       78.3 uW
+=========================== ============ =========== ============= ============
+
 MDAC
 ----
 

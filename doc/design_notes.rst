@@ -32,8 +32,22 @@ Eleven delay cells set a third of every cycle's time points
    comes from four ``sg13g2_dlygate4sd3_1`` each loaded with a 2.7/2.7 um NMOS and PMOS gate,
    4.04 ns at tt, 5.77 ns at ss_cold and 3.08 ns at ff_hot, and the phase generator's bench
    dropped from 1,184 to 956 points. The same profile then took 284 CPU-seconds. The gate loads
-   cost about 40 uW at tt: a deck of the four loaded cells alone, clocked at 50 MHz, draws
-   48.6 uW, against 8.7 uW without the loads and 24.0 uW for eleven bare cells (3.8 ns).
+   cost about 40 uW at tt. A hand deck of the chain alone (not in the project), clocked at
+   50 MHz at tt, gave these figures for the delay from the first cell's input to the last
+   cell's output:
+
+   =======================  ========  =========
+   chain                    delay     power
+   =======================  ========  =========
+   4 cells, 2.7/2.7 um      3.57 ns   48.6 uW
+   4 cells, no load         1.37 ns   8.7 uW
+   8 cells, 1.0/1.0 um      3.55 ns   28.4 uW
+   11 cells, no load        3.80 ns   24.0 uW
+   =======================  ========  =========
+
+   Eight cells with 1/1 um loads would give the same delay for 20 uW less, at the cost of four
+   more switching nodes in every cycle. Neither the whole-circuit timing nor the cost of that
+   chain has been run yet.
 
 Time step too small at the dirty source's packet edges
    The clean bench at ss_cold stopped at 1.525 us (cycle 76) in the first cut's CI, at a packet
@@ -236,7 +250,7 @@ Clean comparators remembered the previous decision
    wrong decision in 20 either side of the trip point, none at decimation 16, and 0.011 to
    0.038 mV of hysteresis at tt, ss_cold and ff_hot.
 
-Open: clean comparator offset and hysteresis
+Open: clean comparator offset
    Trip-point sigma over 6 samples at tt is at least 4.2 mV for ``cmp_clean_n`` and 2.35 mV
    for ``cmp_clean_p``, against 2 mV. Attempts, each at tt:
 
@@ -262,9 +276,8 @@ Open: clean comparator offset and hysteresis
       8 um tail), and ``cmp_clean_n`` fires its latch one delay cell later with a 13 um tail
       capacitor. The ``cmp_clean`` bench's 4 samples at tt give 1.17 and 1.69 mV, and 8 seeds
       give 1.60 and 1.98 mV, so ``cmp_clean_p`` has no real margin. Every constant-input row
-      still holds at tt, ss_cold and ff_hot, but ``cmp_clean_n`` now has 0.10 mV of hysteresis
-      at tt and 0.17 mV at ff_hot against 0.05 mV. The later latch clock and the larger latch
-      pair came in together, and which one causes it has not been isolated. Power for both rose
+      still holds at tt, ss_cold and ff_hot, but ``cmp_clean_n`` then had 0.10 mV of hysteresis
+      at tt and 0.17 mV at ff_hot against 0.05 mV (see the next note). Power for both rose
       from 38.5 to 53 uW at tt, and ``cmp_clean_p`` decides in 1.56 ns at ff_hot, 0.38 ns
       before its packet window. In the CI run of commit 1aeec37 the noise bench gave 126 uV
       for the VREFM preamplifier at ff_hot (69 uV before), over the 100 uV stretch goal.
@@ -274,8 +287,25 @@ Open: clean comparator offset and hysteresis
    2/0.5 um cross-coupled NMOS cut that pair's share by three but pushed the delay at ss_cold
    past the packet window.
 
-   Until both rows hold, the core's clean loops decide with ``cmp_latch_n`` and ``cmp_latch_p``
-   behind ``cmp_hold``.
+   Until both rows hold with margin, the core's clean loops decide with ``cmp_latch_n`` and
+   ``cmp_latch_p`` behind ``cmp_hold``.
+
+``cmp_clean_n`` hysteresis came from its output latches
+   With the enlarged latch, ``cmp_clean_n`` had 0.10, 0.047 and 0.17 mV of hysteresis at tt,
+   ss_cold and ff_hot. Firing the latch from the second delay cell still left 0.11 mV at tt.
+   With node voltages saved at the start of each decision, every latch, tail and integrating
+   node started within 2 uV of the same value after an above and after a below, and the
+   integrating nodes' differential when the latch fired followed the gate differential with no
+   memory (gain 4.7 at tt). The memory was in the NOR output latches. ``lat_p`` and ``lat_n``
+   each drove a NOR2 and a NOR3 whose other input held the last decision, so the two inverters
+   saw gate loads that depended on that state, and through their gate capacitance this
+   unbalanced ``sa_p`` and ``sa_n`` while the latch was still resolving. Each now drives one
+   more inverter into NAND latches, as in ``cmp_clean_p``. The hysteresis is now -0.014, 0.020
+   and 0.0015 mV (``cmp_clean`` bench, schematic). The extra inverters cost about 7 fC a
+   decision. The delay rose from 1.32, 2.01 and 1.06 ns to 1.56, 2.22 and 1.27 ns, and the power
+   at tt from 27.6 to 28.0 uW. CKC lags phi1 by 0.18 ns at ss_cold, so the decision lands about
+   0.1 ns before the clean packet window opens. The mismatch draw of ``cmp_clean_p`` moved with
+   the three new instances ahead of it.
 
 Dirty StrongARMs scattered by 9 to 12 mV
    A trip-point search through the real source impedances (``cmp_trip`` bench, one decision a

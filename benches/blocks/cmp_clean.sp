@@ -109,6 +109,7 @@ let power_uw_p = 0
 let clear_n = 0
 let clear_p = 0
 let edge = 0
+let stopped = 0
 
 * trip point of the first decision after the clear, 10 steps from +-12 mV
 let k = 0
@@ -120,6 +121,10 @@ while k lt 10
   alter @vsh_n[pwl] = [ 0 $&s_n 1 $&s_n 2 $&s_n 3 $&s_n 4 $&s_n 5 $&s_n 6 $&s_n 7 $&s_n ]
   alter @vsh_p[pwl] = [ 0 $&s_p 1 $&s_p 2 $&s_p 3 $&s_p 4 $&s_p 5 $&s_p 6 $&s_p 7 $&s_p ]
   tran 0.2n 5.5n
+  let reached = time[length(time) - 1]
+  if reached lt 5.45e-9
+    let stopped = stopped + 1
+  end
   let supply = v(vdd_n)[0]
   let half = supply/2
   meas tran op_n find v(outp_n) at=5.4n > /dev/null
@@ -164,6 +169,10 @@ while k lt 6
     alter @vsh_{$cell}[pwl] = [ 0 $&s1 5n $&s1 5.1n $&s2 25n $&s2 25.1n $&s3 45n $&s3 45.1n $&s4 1 $&s4 ]
   end
   tran 0.2n 69n
+  let reached = time[length(time) - 1]
+  if reached lt 68.95e-9
+    let stopped = stopped + 1
+  end
   foreach cell n p
     meas tran op find v(outp_$cell) at=41.5n > /dev/null
     meas tran inner_ip find v(x{$cell}.ip) at=21.9n > /dev/null
@@ -209,6 +218,10 @@ foreach cell n p
 end
 alter @vrst[pwl] = [ 0 $&supply 1n $&supply 1.1n 0 853n 0 853.1n $&supply ]
 tran 0.5n 860n
+let reached = time[length(time) - 1]
+if reached lt 859.9e-9
+  let stopped = stopped + 1
+end
 meas tran t_ck0 when v(ckc)=$&half rise=1 > /dev/null
 foreach cell n p
   let errors = 0
@@ -268,6 +281,10 @@ foreach cell n p
   alter @vsh_{$cell}[pwl] = [ 0 $&s_above 1320n $&s_above 1320.1n $&s_below 1 $&s_below 2 $&s_below 3 $&s_below 4 $&s_below 5 $&s_below ]
 end
 tran 2n 2925n
+let reached = time[length(time) - 1]
+if reached lt 2924e-9
+  let stopped = stopped + 1
+end
 foreach cell n p
   let errors = 0
   let i = 0
@@ -287,26 +304,31 @@ foreach cell n p
 end
 destroy all
 
-foreach cell n p
-  let trip_mv = trip_$cell*1e3
-  let idle_shift_mv = (trip16_$cell - trip_$cell)*1e3
-  let hyst_mv = hyst_$cell*1e3
-  let memory_mv = memory_$cell*1e3
-  let errors = errors1_$cell
-  let errors_idle = errors16_$cell
-  let delay_ns = delay_$cell*1e9
-  let power_uw = power_uw_$cell
-  let clear = clear_$cell
-  echo "{$cell}_trip_mv = $&trip_mv"
-  echo "{$cell}_idle_shift_mv = $&idle_shift_mv"
-  echo "{$cell}_hyst_mv = $&hyst_mv"
-  echo "{$cell}_input_memory_mv = $&memory_mv"
-  echo "{$cell}_errors = $&errors"
-  echo "{$cell}_errors_idle = $&errors_idle"
-  echo "{$cell}_delay_ns = $&delay_ns"
-  echo "{$cell}_power_uw = $&power_uw"
-  echo "{$cell}_clear = $&clear"
+* A transient that stops early leaves stale decisions behind, so nothing is printed.
+if stopped gt 0
+  echo "cmp_clean: $&stopped transients stopped early, so no figure is printed"
+else
+  foreach cell n p
+    let trip_mv = trip_$cell*1e3
+    let idle_shift_mv = (trip16_$cell - trip_$cell)*1e3
+    let hyst_mv = hyst_$cell*1e3
+    let memory_mv = memory_$cell*1e3
+    let errors = errors1_$cell
+    let errors_idle = errors16_$cell
+    let delay_ns = delay_$cell*1e9
+    let power_uw = power_uw_$cell
+    let clear = clear_$cell
+    echo "{$cell}_trip_mv = $&trip_mv"
+    echo "{$cell}_idle_shift_mv = $&idle_shift_mv"
+    echo "{$cell}_hyst_mv = $&hyst_mv"
+    echo "{$cell}_input_memory_mv = $&memory_mv"
+    echo "{$cell}_errors = $&errors"
+    echo "{$cell}_errors_idle = $&errors_idle"
+    echo "{$cell}_delay_ns = $&delay_ns"
+    echo "{$cell}_power_uw = $&power_uw"
+    echo "{$cell}_clear = $&clear"
+  end
+  echo "bracket_edge = $&edge"
 end
-echo "bracket_edge = $&edge"
 .endc
 .end
