@@ -158,9 +158,11 @@ those runs. B1 to B5 come from the runs and V1 to V7 from the reading.
      - Both comparators rewritten with every node reset each cycle. Part of the alternation was
        numerical: at ``reltol=1e-3`` a decision within 0.3 mV of the trip point is set by the
        time step, so their bench runs at ``1e-4``. They pass every constant-input row at every
-       corner and, with larger latch devices, their 2 mV offset rows on 4 samples, but
-       ``cmp_clean_n`` now shows up to 0.17 mV of hysteresis. Until both hold, the clean loops
-       decide with the StrongARMs of the dirty loops behind a hold cell (``cmp_hold``).
+       corner and, with larger latch devices, their 2 mV offset rows on 4 samples.
+       ``cmp_clean_n``'s output latches now take buffered set inputs, which removed its
+       0.17 mV of hysteresis. ``cmp_clean_p`` has little offset margin over 8 seeds and
+       ``cmp_clean_n`` little delay margin at ss_cold, so the clean loops still decide with
+       the StrongARMs of the dirty loops behind a hold cell (``cmp_hold``).
      - ``cmp_clean`` block bench, rows ``clean_cmp_errors_*``, ``clean_cmp_errors_idle_*``,
        ``clean_cmp_hysteresis_*`` at every corner and ``clean_cmp_offset_*`` over samples
    * - B2
@@ -184,9 +186,10 @@ those runs. B1 to B5 come from the runs and V1 to V7 from the reading.
      - serious
      - XO from four delay cells slowed by MOS gate load instead of eleven bare ones, and
        ``xtrtol=14``. 15.7 CPU-seconds a cycle with eight runs side by side, still over 8. Most
-       long runs stop with a time step too small at a switching instant; copies with the kit
-       resistors of switching paths made ideal ran through, MOS replacements did not, and the
-       cause is open (``signoff/pending``, doc/design_notes.rst).
+       long runs stop with a time step too small at a switching instant. A Newton attempt
+       there diverges, the OSDI models turn the iterate into NaN, and ngspice retries every
+       smaller step from it, so those rows are pending as the tool's
+       (``signoff/pending``, doc/design_notes.rst).
      - ``make profile``; CI wall time
    * - B5
      - The crossover fault reran the whole clean bench and was planted at a release only.
