@@ -36,17 +36,17 @@ Eleven delay cells set a third of every cycle's time points
    50 MHz at tt, gave these figures for the delay from the first cell's input to the last
    cell's output:
 
-   =======================  ========  =========
-   chain                    delay     power
-   =======================  ========  =========
-   4 cells, 2.7/2.7 um      3.57 ns   48.6 uW
+   =======================  ========  =========  =================================
+   chain                    delay     power      delay at ss_cold / ff_hot (MOS)
+   =======================  ========  =========  =================================
+   4 cells, 2.7/2.7 um      3.57 ns   48.6 uW    5.01 / 2.77 ns
    4 cells, no load         1.37 ns   8.7 uW
-   8 cells, 1.0/1.0 um      3.55 ns   28.4 uW
+   8 cells, 1.0/1.0 um      3.55 ns   28.4 uW    4.64 / 3.00 ns
    11 cells, no load        3.80 ns   24.0 uW
-   =======================  ========  =========
+   =======================  ========  =========  =================================
 
-   Eight cells with 1/1 um loads would give the same delay for 20 uW less, at the cost of four
-   more switching nodes in every cycle. Neither the whole-circuit timing nor the cost of that
+   Eight cells with 1/1 um loads would give the same delay for 20 uW less and a narrower spread
+   over the corners, at the cost of four more switching nodes in every cycle. Neither the whole-circuit timing nor the cost of that
    chain has been run yet.
 
 Time step too small at the dirty source's packet edges
