@@ -32,10 +32,9 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 ## Results
 
 Every figure below is from the schematic unless it says otherwise. "CI" means the sign-off run
-of `.ci/run` on a clean clone of commit 1aeec37 with an empty HOME (`build/signoff/nenreg/report.json`
-and `spec/table.md` hold its figures); the commits after it change only documents and the
-pending list's wording. Its circuits are those of commit b6b8d45 except the two clean
-comparators, which are not in the whole circuit.
+of `.ci/run` on a clean clone of commit 7d6b1c8 with an empty HOME (`build/signoff/nenreg/report.json`
+and `spec/table.md` hold its figures); the commits after it change only documents. The clean
+comparators are not in the whole circuit.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -55,9 +54,9 @@ comparators, which are not in the whole circuit.
 | crossover injection into VREFP_C / VREFM_C | 3 fC (own rows) | 1.19 / 1.46 fC | 0.36 / 1.33 fC | 0.29 / 0.87 fC | CI |
 | dirty comparator offset sigma, 16 samples | 3 mV (own rows) | 2.97 mV VREFP, 2.60 mV VREFM | | | CI |
 | clean comparators, wrong decisions at +-0.2 mV, every cycle and at N = 16 | 0 (own rows) | 0 | 0 | 0 | CI, `cmp_clean` |
-| clean comparators, hysteresis n / p | 0.05 mV (own rows) | 0.102 / 0.001 mV | 0.047 / 0.004 mV | 0.166 / 0.011 mV | CI, `cmp_clean` |
-| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.69 mV p (1.60 and 1.98 mV over 8 seeds in a trip-search deck that is not in the project) | | | CI, `cmp_clean` |
-| clean preamplifier noise (stretch) | 100 uV | 80 / 55 uV | 68 / 37 uV | 93 / 126 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
+| clean comparators, hysteresis n / p | 0.05 mV (own rows) | -0.014 / 0.002 mV | 0.020 / 0.004 mV | 0.002 / 0.011 mV | CI, `cmp_clean` |
+| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.09 mV p (an earlier draw of the same cmp_clean_p gave 1.98 mV over 8 seeds in a trip-search deck that is not in the project) | | | CI, `cmp_clean` |
+| clean preamplifier noise (stretch) | 100 uV | 80 / 55 uV | 68 / 37 uV | 93 / 129 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
 | SNDR loss, model | 1.5 dB | model not built yet | | | |
 | model agreement | 25% | model not built yet | | | |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
@@ -74,9 +73,10 @@ turns into NaN, and ngspice retries every smaller step from that NaN instead of 
 accepted point. A pass-through of the OSDI libraries that restarts from the accepted point, outside the
 project, took the start-up run at tt to the end of its record, so those rows are pending as the
 tool's (doc/design_notes.rst).
-The clean comparators with their integrating preamplifier now meet their offset rows on the
-bench's 4 samples, with little margin for `cmp_clean_p`, but `cmp_clean_n` has 0.10 to
-0.17 mV of hysteresis against 0.05 mV, so they are not in the core yet. The whole-circuit rows run on the schematic core. The drawn core passes DRC and LVS
+The clean comparators with their integrating preamplifier now meet every row of their bench at
+every corner, `cmp_clean_n`'s hysteresis included since its output latches take buffered set
+inputs. `cmp_clean_p` has little offset margin over 8 seeds and `cmp_clean_n` decides only
+0.1 ns ahead of the clean packet window at ss_cold, so they are not in the core yet. The whole-circuit rows run on the schematic core. The drawn core passes DRC and LVS
 in its own configuration (SIGNOFF PASS in CI), and `make extracted` runs the clean bench on it.
 On commit e7b7f8f that run gave a band of 0.74 mV, a mean error of -0.37 mV and 359.9 uW at tt,
 against 0.46 mV, +0.14 mV and 325.6 uW on the schematic core. The band is met on the extracted
@@ -90,9 +90,10 @@ A cycle of the whole circuit costs about 14.5 CPU-seconds at tt with the machine
 CI record (about 52 CPU-minutes for 215 cycles), against 17.6 in the first cut and the 8 that
 the plan asks. `make profile` measures it with eight runs side by side. CI took 88 minutes
 (5,295 s) on 8 cores for commit 72ee8b3, 82 minutes (4,938 s) at the landing of commit b6b8d45,
-and 101 minutes for commit 1aeec37 with other simulations sharing the machine. None of these
-would fit in two hours on a 2-core machine, and they are this short only because most long runs
-stop early: with every record run to its end, CI would take about two hours on 8 cores.
+101 minutes for commit 1aeec37 with other simulations sharing the machine, and 80 minutes
+(4,780 s) for commit 7d6b1c8. None of these would fit in two hours on a 2-core machine, and they
+are this short only because most long runs stop early. With every record run to its end, CI
+would take about two hours on 8 cores.
 `make profile` on commit b6b8d45 gave 15.7 CPU-seconds a cycle with eight runs side by side,
 149 accepted and 39 rejected time points a cycle and 5.5 Newton iterations a point.
 
