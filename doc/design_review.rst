@@ -185,7 +185,7 @@ those runs. B1 to B5 come from the runs and V1 to V7 from the reading.
      - 17.6 CPU-seconds a cycle, and CI took 91 minutes on 8 cores.
      - serious
      - XO from four delay cells slowed by MOS gate load instead of eleven bare ones, and
-       ``xtrtol=14``. 15.7 CPU-seconds a cycle with eight runs side by side, still over 8. Most
+       ``xtrtol=14``. 10.9 CPU-seconds a cycle with eight runs side by side, still over 8. Most
        long runs stop with a time step too small at a switching instant. A Newton attempt
        there diverges, the OSDI models turn the iterate into NaN, and ngspice retries every
        smaller step from it, so those rows are pending as the tool's

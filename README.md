@@ -86,16 +86,16 @@ commit 1aeec37); the drawn wiring's 34 uW are open (doc/design_notes.rst).
 The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and
 every part of the specification not built yet.
 
-A cycle of the whole circuit costs about 14.5 CPU-seconds at tt with the machine full, from the
-CI record (about 52 CPU-minutes for 215 cycles), against 17.6 in the first cut and the 8 that
-the plan asks. `make profile` measures it with eight runs side by side. CI took 88 minutes
+A cycle of the whole circuit costs 10.9 CPU-seconds at tt with eight runs side by side
+(`make profile` on commit 18da2f4, with nothing else on the machine), against 17.6 in the first
+cut and the 8 that the plan asks. The same profile on commit b6b8d45 gave 15.7 CPU-seconds for
+the same whole circuit, and what else ran on the machine then was not recorded. CI took 88 minutes
 (5,295 s) on 8 cores for commit 72ee8b3, 82 minutes (4,938 s) at the landing of commit b6b8d45,
 101 minutes for commit 1aeec37 with other simulations sharing the machine, and 80 minutes
 (4,780 s) for commit 7d6b1c8. None of these would fit in two hours on a 2-core machine, and they
 are this short only because most long runs stop early. With every record run to its end, CI
-would take about two hours on 8 cores.
-`make profile` on commit b6b8d45 gave 15.7 CPU-seconds a cycle with eight runs side by side,
-149 accepted and 39 rejected time points a cycle and 5.5 Newton iterations a point.
+would take longer by the cycles that the stopped runs now skip. A cycle takes 149 accepted and
+39 rejected time points and 5.5 Newton iterations a point.
 
 ## Blocks
 
