@@ -46,8 +46,21 @@ Eleven delay cells set a third of every cycle's time points
    =======================  ========  =========  =================================
 
    Eight cells with 1/1 um loads would give the same delay for 20 uW less and a narrower spread
-   over the corners, at the cost of four more switching nodes in every cycle. Neither the whole-circuit timing nor the cost of that
-   chain has been run yet.
+   over the corners, at the cost of four more switching nodes in every cycle. A copy of the
+   project with that chain (XO from the eighth cell, PKC from the sixth) gave these figures, from
+   the schematic except where the extracted core is named:
+
+   * ``phasegen`` bench: XO 3.96, 5.28 and 3.28 ns at tt, ss_cold and ff_hot (4.04, 5.77 and
+     3.08 ns now), PKC 2.51, 3.26 and 2.15 ns after phi1 (2.34, 3.29 and 1.94 ns), and the phase
+     generator's supply 94, 73 and 123 uW (115, 87 and 153 uW);
+   * ``make profile``: 11.6 CPU-seconds a cycle, 174 accepted and 45 rejected points a cycle,
+     against 10.9, 149 and 39 for the present chain, both with nothing else on the machine;
+   * the clean bench at tt stopped with a time step too small at 3.40 us, and on the extracted
+     core (``make extracted``) at 2.88 us. Over the cycles recorded before the stops the band
+     was 0.44 mV (135 cycles, schematic) and 0.72 mV (109 cycles, extracted), and the power
+     305.6 uW (schematic) and 341.4 uW (extracted), against 359.0 uW over the same 109 cycles
+     of the present extracted core. These are partial records of a copy, not sign-off
+     figures.
 
 Time step too small at the dirty source's packet edges
    The clean bench at ss_cold stopped at 1.525 us (cycle 76) in the first cut's CI, at a packet
