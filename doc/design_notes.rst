@@ -475,7 +475,8 @@ Open: the extracted core draws 360 uW at tt
    each, the crossover drivers' outputs about 5 uW and the two comparators' latch, tail and
    integrating nodes about 14 uW. The XO chain's MOS gate loads take about 40 uW of the phase
    generator's share (see the note on the eleven delay cells), so they are the first place to
-   look, ahead of the comparators' rail lengths. No change has been tried yet.
+   look, ahead of the comparators' rail lengths. An eight-cell chain was run only in a copy of the
+   project (see the note on the eleven delay cells).
 
 Wire estimates refused by LVS
    The schematics carry ideal wire-load capacitors, which LVS cannot match. ``make core``

@@ -901,7 +901,7 @@ LATCH_P = {
         ('ntap', 33.0, ('VDD',)),
     ],
     'passive_well': (1.4, 35.5, 11.6),
-    # the ckd driver's output drops onto the ckd link, between the latch's two gate columns
+    # clock drivers 1.2 um clear of the latch buffers, so that CK does not reach the xn drop
     'gates': [
         ('sg13g2_buf_2', 1.0, {'A': 'xp', 'X': 'rawa low'}),
         ('sg13g2_buf_2', 3.4, {'A': 'xn', 'X': 'rawb low'}),
@@ -912,7 +912,7 @@ LATCH_P = {
     'links': {'ckd': 16.23},
     # a VSS column between the last ckb gate column and the xn column beside it: without it
     # ckb reached xn 0.37 fF and xp 0.15 fF
-    'guards': [('VSS', 11.9, LOGIC_Y + 5.2)],  # up to the ckb track
+    'guards': [('VSS', 11.9, 'ckb')],
 }
 
 
@@ -989,11 +989,11 @@ def comparator(d, spec):
         d.dot('Metal3', 'Metal4', x, rail_of(spec, net))
         reach.setdefault('rail ' + net, []).append(x)
         up(net, x, rail_of(spec, net))
-    # guard columns on a supply, from its rail up to a height
-    for net, x, y_top in spec.get('guards', []):
+    # guard columns on a supply, from its rail up to a track
+    for net, x, top_track in spec.get('guards', []):
         d.dot('Metal3', 'Metal4', x, rail_of(spec, net))
         reach.setdefault('rail ' + net, []).append(x)
-        column(x, rail_of(spec, net), y_top)
+        column(x, rail_of(spec, net), track_of(spec, top_track))
 
     # passives; their via stacks stand alone, so each is drawn 0.15 um2 for the metal area rule
     top = rail_of(spec, spec['rails'][-1]) - 1.2
