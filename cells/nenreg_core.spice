@@ -3,18 +3,13 @@
 + PHI2 XO CKC PKC RST SHORTP SHORTM VDD VSS
 
 * clean VREFP loop
-* The integrating-preamplifier comparators do not yet hold a constant input's decision from
-* cycle to cycle, so each clean loop decides with its dirty loop's StrongARM for now and holds
-* the result through idle cycles.
-XCMPP VREFP_C VSETP_C CKC rawap rawbp VDD VSS cmp_latch_n
-XHLDP rawap rawbp RST abovep belowp VDD VSS cmp_hold
+XCMPP VREFP_C VSETP_C CKC RST abovep belowp VDD VSS cmp_clean_n
 XSRCP VREFP_C PKC belowp abovep VDD VSS qsrc_bidir
 * 100 pF: 16 units of 64.55 um square, as drawn
 XCRP VREFP_C VSS cap_cmim w=64.55u l=64.55u m=16
 
 * clean VREFM loop
-XCMPM VREFM_C VSETM_C CKC rawam rawbm VDD VSS cmp_latch_p
-XHLDM rawam rawbm RST abovem belowm VDD VSS cmp_hold
+XCMPM VREFM_C VSETM_C CKC RST abovem belowm VDD VSS cmp_clean_p
 XSRCM VREFM_C PKC belowm abovem VDD VSS qsrc_bidir c_up=2.5f c_dn=54f
 XCRM VREFM_C VSS cap_cmim w=64.55u l=64.55u m=16
 
