@@ -7,11 +7,11 @@ VVP = build/nenreg_seq.vvp
 PYTHON_EXE ?= python3
 CORE_GDS = build/gds/nenreg_core.gds
 CORE_LVS = build/layout/nenreg_core.spice
-CORE_CELLS = cells/nenreg_core.spice cells/cmp_latch_n.spice cells/cmp_latch_p.spice \
-  cells/cmp_hold.spice cells/qsrc_bidir.spice cells/xover_bank.spice
+CORE_CELLS = cells/nenreg_core.spice cells/cmp_clean_n.spice cells/cmp_clean_p.spice \
+  cells/qsrc_bidir.spice cells/xover_bank.spice
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed profile sine extracted distclean
+.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed profile sine distclean
 
 all: clean-bench
 
@@ -57,10 +57,6 @@ bench: deps $(VVP) core
 # the clean bench on a full-scale sine just under Nyquist, outside CI
 sine: deps $(VVP) core
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt --samples 0 --out build/sine
-
-# the clean bench at tt on the extracted core, outside CI
-extracted: deps $(VVP) core
-	$(SIGNOFF) sim benches/extracted.toml clean --corner tt --samples 0 --out build/extracted
 
 # a block bench at the crossed corners, outside CI: make crossed BENCH=qsrc
 CROSSED = ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs

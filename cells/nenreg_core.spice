@@ -28,8 +28,4 @@ XSMI shortmb SHORTM VDD VSS sg13g2_inv_2
 XSMN VREFM_C SHORTM VREFM_D VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XSMP VREFM_C shortmb VREFM_D VDD sg13_lv_pmos w=80u l=0.13u ng=16
 
-* wire loads of the drawn core, from signoff extract of layout/nenreg_core.py (272 and 291 fF);
-* they go once the extracted core replaces this schematic
-CWP VREFP_C VSS 272f
-CWM VREFM_C VSS 291f
 .ends nenreg_core

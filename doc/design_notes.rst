@@ -465,6 +465,34 @@ The drawn clean VREFM StrongARM had a 2.8 mV offset
    (1.05 fF before). ``make extracted`` then gave a band of 0.74 mV and a mean error of
    -0.37 mV at tt on the extracted core.
 
+The drawn clean comparators
+   ``cmp_clean_n`` and ``cmp_clean_p`` are drawn from one plan with the wells exchanged. The
+   preamplifier pair is split in halves placed A B B A, and the input resistors, gate
+   capacitors and both integrating capacitors lie under the rail tracks, with the tail
+   capacitor between the integrating ones. The StrongARM and its reset switches are mirrored
+   about the cell's centre line, which also carries the tail capacitor's column. Clocks reach
+   their gates only from above, so no clock runs along a rail track. On the first draw the
+   rails of a pair had different neighbours, so ``ct`` coupled 2.15 fF into ``sa_n`` against
+   0.28 fF into ``sa_p``, and the RST track over the pair's gates gave 0.157 fF into ``ip``
+   against 0.090 fF into ``in``. Each pair now lies on adjacent rails between two supply
+   shields, and a VSS shield runs under the lower tracks. The cells are taller than the
+   stand-ins were, so the comparators sit 5 um lower and the CKC and RST buses 7 um lower.
+
+   The table gives the largest coupling from a clock net into each pair, from
+   ``signoff extract signoff/nenreg_core.toml`` (extracted, capacitance only). Every other
+   clock net and the decisions (``abovep``, ``belowp``, ``abovem``, ``belowm``) couple under
+   0.05 fF into any node of a pair, with the two sides within 0.013 fF. The wiring totals of ``dip``/``din`` are 35.3/35.5 fF
+   and 34.0/34.0 fF, and ``ct`` couples 0.553/0.547 fF and 0.547/0.531 fF into them.
+
+   =========  ===============================  ===============================
+   pair       ``cmp_clean_n`` (fF)             ``cmp_clean_p`` (fF)
+   =========  ===============================  ===============================
+   ip/in      ``pa`` 0.014/0.000               ``pab`` 0.016/0.000
+   dip/din    ``ckd`` 0.067/0.070              ``pab`` 0.038/0.038
+   xp/xn      ``ckd`` 0.041/0.041              ``ckdb`` 0.039/0.039
+   sa_p/sa_n  ``ckd`` 0.583/0.595              ``ckdb`` 0.507/0.516
+   =========  ===============================  ===============================
+
 Open: the extracted core draws 360 uW at tt
    The same ``make extracted`` run gave 359.9 uW against 350 uW, where the schematic core
    gives 325.6 uW. 0 V sources in series with each block's VDD pin, over 20 cycles of the

@@ -3,7 +3,7 @@ estimates (ideal C named CW or Cw), which the layout replaces with drawn wires."
 import re
 import sys
 
-BLOCKS = ["nenreg_core", "cmp_latch_n", "cmp_latch_p", "cmp_hold", "qsrc_bidir", "xover_bank"]
+BLOCKS = ["nenreg_core", "cmp_clean_n", "cmp_clean_p", "qsrc_bidir", "xover_bank"]
 
 
 def without_wire_estimates(text):

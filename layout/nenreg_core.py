@@ -50,8 +50,8 @@ VSS_Y = (-2.4, -1.6)
 VDD_Y = (7.2, 8.0)
 XO_X, XO_Y = 60.0, -30.0
 Q_X, Q_Y = {'P': 150.0, 'M': 340.0}, -55.0
-CP_X, CM_X, C_Y = 198.0, 387.5, -69.0
-BUS_Y = {'CK': -103.0, 'RST': -103.8}
+CP_X, CM_X, C_Y = 198.0, 387.5, -74.0
+BUS_Y = {'CK': -110.0, 'RST': -110.8}
 
 # packet capacitors (fF), up and down, as qsrc_bidir's c_up and c_dn in the core
 Q_PACKETS = {'P': (4.5, 12.5), 'M': (2.5, 54.0)}
@@ -643,7 +643,8 @@ def finger_switch(d, kind, w, l, ng, x):
         d.box('Cont', xc - 0.08, y1 + 0.07, xc + 0.08, y1 + 0.23)
     d.box('Metal1', x + fingers[0].left - 0.05, y1 + 0.02, x + fingers[-1].right + 0.05, y2 - 0.02)
     xg = snap(x + (fingers[0].left + fingers[-1].right) / 2)
-    return {'source': (sources[0] + 0.08, -0.5), 'drain': (drains[-1] + 0.08, finger / 2),
+    return {'source': (sources[0] + 0.08, -0.5), 'far source': (sources[-1] + 0.08, -0.5),
+            'drain': (drains[-1] + 0.08, finger / 2),
             'gate': (xg, y1 + 0.15)}
 
 
@@ -763,156 +764,176 @@ def charge_source(d, caps):
 
 
 # comparators
-# Same scheme again, with a third row of passives (input resistors and gate-capacitor MOS)
-# under the rail tracks. Input pairs and their charge dummies are split in halves placed
-# A B B A about one centre. Gates that sit on a rail net drop to it on Metal4 ('down'); a
-# 'both' gate also carries its net up to the drivers. 'low' pins drop to the lower tracks,
-# 'jog' pins drop and rise again on Metal4 at the spec's jog x to the track above, and a
-# link joins a rail to the track of the same net.
-# Each clean loop's cell is a StrongARM with its cmp_hold in the same logic row; the held
-# decisions leave on the 'above' and 'below' tracks.
+# Same scheme again, with a third row of passives (input resistors, gate-capacitor MOS and
+# the integrating and tail capacitors) under the rail tracks. The preamplifier pair is split
+# in halves placed A B B A about one centre. Gates that sit on a rail net drop to it on Metal4
+# ('down'); a 'both' gate also carries its net up to the drivers. 'low' pins drop to the lower
+# tracks, and 'jog' pins drop to a lower track and rise again on Metal4 at the spec's jog x
+# to the track above.
+# The StrongARM is drawn mirror-symmetric about one centre x, its xn side with the pads of
+# every device exchanged, so that each latch node and its reset switch see the same clock
+# columns as their partner. Clocks reach device gates only from above and never run on a
+# rail track. The latch nodes sa_p and sa_n reach their inverters on tracks between two
+# supply shields, above every clock track. Rails and lower tracks named 'VSS shield' or
+# 'VDD shield' run the whole cell on that supply. The two nets of a matched pair lie on
+# adjacent rails between two such shields, so they have the same neighbours and the same
+# crossings, and a VSS shield under the lower tracks keeps them and the logic row off the
+# pair's gates.
 
 LOGIC_Y = 8.2
 # logic row supply lands, where each cell's supplies leave for the buses (cell x, y)
 SUPPLY_LANDS = {'VSS': (-1.0, LOGIC_Y), 'VDD': (-2.0, LOGIC_Y + 3.78)}
 
-
-def hold_gates(x):
-    """cmp_hold from x: a NOR3 and NOR2 latch for each decision, cleared by RST. A NOR's B
-    and C pins sit under or beside its output, so they leave downwards, and the two that
-    carry a latch's own outputs rise again on Metal4 at the jogs hold_jogs gives."""
-    return [
-        ('sg13g2_nor3_1', x, {'A': 'rawb low', 'B': 'RST low', 'C': 'above_b jog', 'Y': 'above'}),
-        ('sg13g2_nor2_1', x + 2.4, {'A': 'rawa low', 'B': 'above jog', 'Y': 'above_b'}),
-        ('sg13g2_nor3_1', x + 4.32, {'A': 'rawa low', 'B': 'RST low', 'C': 'below_b jog', 'Y': 'below'}),
-        ('sg13g2_nor2_1', x + 6.72, {'A': 'rawb low', 'B': 'below jog', 'Y': 'below_b'}),
-    ]
-
-
-def hold_jogs(x):
-    return {'above_b': x + 2.4, 'above': x + 3.2, 'below_b': x + 6.72, 'below': x + 7.52}
-
-
-# cmp_latch_n and its hold, the clean VREFP decision
-# The rails of each matched pair have neighbours of the same kind, and both supply rails run
-# the full row, so xp and xn each lie along one of them. The dummies' ckd rail runs above the
-# inputs, where the ip and in drops cross it alike and no ckd drop crosses either of them.
-# The latch tracks xp and xn run on top between two VDD shield tracks that span the whole
-# cell. Sidewall coupling on Metal3 reaches past several empty tracks: without the shields
-# the CK track reached only the nearer latch track and PKC, above the cell, only the other,
-# and at the clock edge that was an offset of several mV.
-LATCH_N = {
+# cmp_clean_n, the clean VREFP decision
+CLEAN_N = {
     'name': 'clean_decision_n',
-    'rails': ['ckd', 'INP', 'ip', 'in', 'INN', 'VSS', 'xp', 'dp', 'tail', 'dn', 'xn', 'VDD'],
-    'lower': ['rawa', 'rawb', 'RST', 'jog'],
-    'tracks': ['CK', 'ckb', 'ckd', 'above_b', 'below_b', 'above', 'below', 'shield', 'xp', 'xn',
+    'rails': ['ts', 'cs', 'ct', 'VDD shield', 'sa_p', 'sa_n', 'VSS shield', 'xp', 'xn',
+              'VDD shield 2', 'dip', 'din', 'VSS shield 2', 'INP', 'ip', 'in', 'INN', 'VSS', 'VDD'],
+    'lower': ['VSS shield', 'RST', 'jog', 'jog2'],
+    'tracks': ['CK', 'ckb', 'ckm', 'ckm2', 'ckd', 'pa', 'pab', 'rstb', 'lat_pb', 'lat_nb', 'vp',
+               'vn', 'up', 'un', 'above', 'below', 'lat_p', 'lat_n', 'shield', 'sa_p', 'sa_n',
                'shield top'],
     'shield': 'VDD',
-    'matched': [('ip', 'in'), ('dp', 'dn'), ('xp', 'xn'), ('VSS', 'VDD')],
-    # rails drawn as long as another, to shield the pair between them from it
-    'spans': {'INP': 'ckd', 'INN': 'ckd'},
-    'well': (51.19, 76.81),
-    'ntaps': [51.5, 75.5],
+    'matched': [('ip', 'in'), ('dip', 'din'), ('xp', 'xn'), ('sa_p', 'sa_n'), ('INP', 'INN'),
+                ('VSS', 'VDD')],
+    # rails drawn as long as another, so that the latch's drops cross them alike on both sides
+    'spans': {'ct': 'sa_p'},
+    'wells': [(41.0, 54.95), (69.05, 76.5)],
+    'far_sources': ['MSN'],
+    'ntaps': [53.64, 69.36],
     # name, kind, w, l (um), fingers, x, source, drain, gate, gate direction
     'devices': [
-        ('MDP1', 'nmos', 12, 0.5, 4, 2.0, 'ckd', 'ckd', 'ip', 'down'),
-        ('MDN1', 'nmos', 12, 0.5, 4, 6.8, 'ckd', 'ckd', 'in', 'down'),
-        ('MINP1', 'nmos', 12, 0.5, 4, 11.6, 'tail', 'dp', 'ip', 'down'),
-        ('MINN1', 'nmos', 12, 0.5, 4, 16.4, 'tail', 'dn', 'in', 'down'),
-        ('MINN2', 'nmos', 12, 0.5, 4, 21.2, 'tail', 'dn', 'in', 'down'),
-        ('MINP2', 'nmos', 12, 0.5, 4, 26.0, 'tail', 'dp', 'ip', 'down'),
-        ('MDN2', 'nmos', 12, 0.5, 4, 30.8, 'ckd', 'ckd', 'in', 'down'),
-        ('MDP2', 'nmos', 12, 0.5, 4, 35.6, 'ckd', 'ckd', 'ip', 'down'),
-        ('MTAIL', 'nmos', 4, 0.5, 1, 40.5, 'VSS', 'tail', 'CK', 'up'),
-        ('MNP', 'nmos', 16, 0.26, 4, 42.8, 'dp', 'xp', 'xn', 'down'),
-        ('MNN', 'nmos', 16, 0.26, 4, 46.8, 'dn', 'xn', 'xp', 'down'),
-        ('MPP', 'pmos', 16, 0.26, 4, 53.5, 'VDD', 'xp', 'xn', 'both'),
-        ('MPN', 'pmos', 16, 0.26, 4, 58.0, 'VDD', 'xn', 'xp', 'both'),
-        # reset switches, their CK columns clear of the xp column
-        ('MRDP', 'pmos', 0.5, 0.13, 1, 65.0, 'VDD', 'dp', 'CK', 'up'),
-        ('MRDN', 'pmos', 0.5, 0.13, 1, 67.0, 'VDD', 'dn', 'CK', 'up'),
-        ('MRXP', 'pmos', 0.5, 0.13, 1, 69.0, 'VDD', 'xp', 'CK', 'up'),
-        ('MRXN', 'pmos', 0.5, 0.13, 1, 71.0, 'VDD', 'xn', 'CK', 'up'),
-        ('MRTAIL', 'pmos', 0.5, 0.13, 1, 73.0, 'VDD', 'tail', 'CK', 'up'),
+        ('MINP1', 'nmos', 32, 0.5, 8, 2.0, 'cs', 'dip', 'ip', 'down'),
+        ('MINN1', 'nmos', 32, 0.5, 8, 10.0, 'cs', 'din', 'in', 'down'),
+        ('MINN2', 'nmos', 32, 0.5, 8, 18.0, 'cs', 'din', 'in', 'down'),
+        ('MINP2', 'nmos', 32, 0.5, 8, 26.0, 'cs', 'dip', 'ip', 'down'),
+        ('MTAIL', 'nmos', 4, 0.13, 1, 37.0, 'ct', 'cs', 'pa', 'up'),
+        ('MRCT', 'nmos', 1, 0.13, 1, 39.0, 'VSS', 'ct', 'pab', 'up'),
+        ('MRP', 'pmos', 1, 0.13, 1, 41.6, 'dip', 'VDD', 'pa', 'up'),
+        ('MRCS', 'pmos', 0.5, 0.13, 1, 43.2, 'VDD', 'cs', 'pa', 'up'),
+        ('MRN', 'pmos', 1, 0.13, 1, 44.8, 'VDD', 'din', 'pa', 'up'),
+        # StrongARM, mirrored about x = 62
+        ('MRSP', 'pmos', 0.3, 0.13, 1, 47.83, 'VDD', 'sa_p', 'ckd', 'up'),
+        ('MRXP', 'pmos', 0.3, 0.13, 1, 49.83, 'VDD', 'xp', 'ckd', 'up'),
+        ('MPP', 'pmos', 1, 0.13, 1, 51.83, 'VDD', 'sa_p', 'sa_n', 'both'),
+        ('MNP', 'nmos', 4, 0.3, 1, 56.555, 'sa_p', 'xp', 'sa_n', 'down'),
+        ('MSP', 'nmos', 8, 0.5, 2, 58.535, 'ts', 'xp', 'din', 'down'),
+        ('MT2', 'nmos', 2, 0.13, 1, 61.595, 'VSS', 'ts', 'ckd', 'up'),
+        ('MSN', 'nmos', 8, 0.5, 2, 63.405, 'ts', 'xn', 'dip', 'down'),
+        ('MNN', 'nmos', 4, 0.3, 1, 66.465, 'xn', 'sa_n', 'sa_p', 'down'),
+        ('MPN', 'pmos', 1, 0.13, 1, 71.36, 'sa_n', 'VDD', 'sa_p', 'both'),
+        ('MRXN', 'pmos', 0.3, 0.13, 1, 73.36, 'xn', 'VDD', 'ckd', 'up'),
+        ('MRSN', 'pmos', 0.3, 0.13, 1, 75.36, 'sa_n', 'VDD', 'ckd', 'up'),
     ],
-    # passives under the rail tracks: kind, x, nets
+    # passives under the rail tracks: kind, x, nets; a cap_cmim's nets are top, bottom, side
+    # The tail capacitor sits between the two integrating capacitors with its top column on
+    # the latch's centre line. The dip capacitor stands 0.6 um further off than the din one,
+    # because its own strap faces the tail plate; equal gaps coupled ct 14% more into dip.
     'passives': [
-        ('rppd', 2.0, ('INP', 'ip', 3.8)),
-        ('rppd', 4.5, ('INN', 'in', 3.8)),
-        ('nmos cap', 7.0, ('ip', 'VSS')),
+        ('rppd', 2.0, ('INP', 'ip', 19)),
+        ('rppd', 4.5, ('INN', 'in', 19)),
+        ('nmos cap', 7.5, ('ip', 'VSS')),
         ('nmos cap', 19.5, ('in', 'VSS')),
         ('ptap', 31.5, ('VSS',)),
+        ('cmim', 33.8, ('dip', 'VSS', 6)),
+        ('cmim', 46.9, ('ct', 'VSS', 13)),
+        ('cmim', 65.9, ('din', 'VSS', 6)),
+        ('ptap', 76.0, ('VSS',)),
     ],
     'passive_well': None,
     # kit cell, x, pins
-    # the latch's own inverters at the left end, the clock drivers at the right
+    # output latch and clock drivers at the left, the latch inverters above their own halves
     'gates': [
-        ('sg13g2_inv_2', 1.0, {'A': 'xp', 'Y': 'rawa low'}),
-        ('sg13g2_inv_2', 2.92, {'A': 'xn', 'Y': 'rawb low'}),
-    ] + hold_gates(4.84) + [
-        ('sg13g2_inv_1', 13.48, {'A': 'CK', 'Y': 'ckb'}),
-        ('sg13g2_inv_2', 14.92, {'A': 'ckb', 'Y': 'ckd'}),
+        ('sg13g2_inv_2', 1.0, {'A': 'up', 'Y': 'above'}),
+        ('sg13g2_inv_2', 2.92, {'A': 'un', 'Y': 'below'}),
+        ('sg13g2_nand2_1', 4.84, {'A': 'lat_pb', 'B': 'up', 'Y': 'vp'}),
+        ('sg13g2_nand3_1', 6.76, {'A': 'vp jog', 'B': 'lat_nb', 'C': 'rstb', 'Y': 'up'}),
+        ('sg13g2_nand3_1', 9.16, {'A': 'vn jog', 'B': 'lat_pb', 'C': 'rstb', 'Y': 'un'}),
+        ('sg13g2_nand2_1', 11.56, {'A': 'lat_nb', 'B': 'un', 'Y': 'vn'}),
+        ('sg13g2_inv_1', 13.48, {'A': 'RST low', 'Y': 'rstb'}),
+        ('sg13g2_inv_1', 15.4, {'A': 'CK', 'Y': 'ckb'}),
+        ('sg13g2_dlygate4sd3_1', 16.84, {'A': 'CK', 'X': 'ckm'}),
+        ('sg13g2_dlygate4sd3_1', 21.16, {'A': 'ckm', 'X': 'ckm2'}),
+        ('sg13g2_dlygate4sd1_1', 25.48, {'A': 'ckm2', 'X': 'ckd'}),
+        ('sg13g2_nor3_1', 29.8, {'A': 'ckb', 'B': 'lat_p jog', 'C': 'lat_n jog', 'Y': 'pa'}),
+        ('sg13g2_inv_1', 33.0, {'A': 'pa', 'Y': 'pab'}),
+        ('sg13g2_inv_1', 34.9, {'A': 'lat_p', 'Y': 'lat_pb'}),
+        ('sg13g2_inv_1', 36.34, {'A': 'lat_n', 'Y': 'lat_nb'}),
+        ('sg13g2_inv_1', 50.765, {'A': 'sa_n', 'Y': 'lat_n'}),
+        ('sg13g2_inv_1', 72.295, {'A': 'sa_p', 'Y': 'lat_p'}),
     ],
-    'jogs': hold_jogs(4.84),
-    'links': {'ckd': 1.4},
+    'jogs': {'vp': (9.3, 'jog'), 'vn': (11.7, 'jog'), 'lat_p': (30.85, 'jog'),
+             'lat_n': (32.5, 'jog2')},
 }
 
-# cmp_latch_p and its hold, the clean VREFM decision: the same with the wells exchanged
-# Its input resistors and gate capacitors sit in a well on VDD. The well tap at the centre of
-# the pair keeps every PMOS within 20 um of a tap (LU.a).
-LATCH_P = {
+# cmp_clean_p, the clean VREFM decision: the same plan with the wells exchanged
+# Its input resistors and gate capacitors sit in a well on VDD.
+CLEAN_P = {
     'name': 'clean_decision_p',
-    'rails': LATCH_N['rails'],
-    'lower': LATCH_N['lower'],
-    'tracks': LATCH_N['tracks'],
-    'shield': LATCH_N['shield'],
-    'matched': LATCH_N['matched'],
-    'spans': LATCH_N['spans'],
-    'well': (20.19, 66.0),
-    'ntaps': [20.5, 36.3, 64.5],
+    'rails': CLEAN_N['rails'],
+    'lower': ['VSS shield', 'RST', 'jog'],
+    'tracks': ['CK', 'ckb', 'ckm', 'ckdb', 'pab', 'pa', 'rstb', 'up', 'un', 'vp', 'vn', 'above',
+               'below', 'lat_pb', 'lat_nb', 'shield', 'sa_p', 'sa_n', 'shield top'],
+    'shield': 'VDD',
+    'matched': CLEAN_N['matched'],
+    'spans': CLEAN_N['spans'],
+    'wells': [(2.0, 39.4), (54.29, 69.71)],
+    'ntaps': [2.31, 38.09, 54.6, 68.4],
+    'ptaps': [45.4, 77.6],
+    'far_sources': ['MSN'],
     'devices': [
-        ('MRTAIL', 'nmos', 0.5, 0.13, 1, 2.0, 'VSS', 'tail', 'ckb', 'up'),
-        ('MRDP', 'nmos', 0.5, 0.13, 1, 4.0, 'VSS', 'dp', 'ckb', 'up'),
-        ('MRDN', 'nmos', 0.5, 0.13, 1, 6.0, 'VSS', 'dn', 'ckb', 'up'),
-        ('MRXP', 'nmos', 0.5, 0.13, 1, 8.0, 'VSS', 'xp', 'ckb', 'up'),
-        ('MRXN', 'nmos', 0.5, 0.13, 1, 10.0, 'VSS', 'xn', 'ckb', 'up'),
-        # the latch pair 1.6 um right of the ip capacitor's gate column, with the ckd link
-        # midway between their two gate columns
-        ('MNP', 'nmos', 16, 0.26, 4, 13.0, 'VSS', 'xp', 'xn', 'both'),
-        ('MNN', 'nmos', 16, 0.26, 4, 16.6, 'VSS', 'xn', 'xp', 'both'),
-        ('MDP1', 'pmos', 8, 0.5, 2, 22.8, 'ckd', 'ckd', 'ip', 'down'),
-        ('MDN1', 'pmos', 8, 0.5, 2, 26.3, 'ckd', 'ckd', 'in', 'down'),
-        ('MINP1', 'pmos', 8, 0.5, 2, 29.8, 'tail', 'dp', 'ip', 'down'),
-        ('MINN1', 'pmos', 8, 0.5, 2, 33.3, 'tail', 'dn', 'in', 'down'),
-        ('MINN2', 'pmos', 8, 0.5, 2, 38.3, 'tail', 'dn', 'in', 'down'),
-        ('MINP2', 'pmos', 8, 0.5, 2, 41.8, 'tail', 'dp', 'ip', 'down'),
-        ('MDN2', 'pmos', 8, 0.5, 2, 45.3, 'ckd', 'ckd', 'in', 'down'),
-        ('MDP2', 'pmos', 8, 0.5, 2, 48.8, 'ckd', 'ckd', 'ip', 'down'),
-        ('MTAIL', 'pmos', 8, 0.5, 2, 52.3, 'VDD', 'tail', 'ckb', 'up'),
-        ('MPP', 'pmos', 16, 0.26, 4, 56.0, 'dn', 'xp', 'xn', 'down'),
-        ('MPN', 'pmos', 16, 0.26, 4, 60.5, 'dp', 'xn', 'xp', 'down'),
+        ('MINP1', 'pmos', 24, 0.5, 6, 4.3, 'cs', 'dip', 'ip', 'down'),
+        ('MINN1', 'pmos', 24, 0.5, 6, 11.3, 'cs', 'din', 'in', 'down'),
+        ('MINN2', 'pmos', 24, 0.5, 6, 18.3, 'cs', 'din', 'in', 'down'),
+        ('MINP2', 'pmos', 24, 0.5, 6, 25.3, 'cs', 'dip', 'ip', 'down'),
+        ('MTAIL', 'pmos', 8, 0.13, 2, 34.0, 'ct', 'cs', 'pab', 'up'),
+        ('MRCT', 'pmos', 2, 0.13, 1, 36.5, 'VDD', 'ct', 'pa', 'up'),
+        ('MRP', 'nmos', 0.5, 0.13, 1, 40.8, 'dip', 'VSS', 'pab', 'up'),
+        ('MRCS', 'nmos', 0.5, 0.13, 1, 42.1, 'VSS', 'cs', 'pab', 'up'),
+        ('MRN', 'nmos', 0.5, 0.13, 1, 43.4, 'VSS', 'din', 'pab', 'up'),
+        # StrongARM, mirrored about x = 62
+        ('MRSP', 'nmos', 0.3, 0.13, 1, 47.39, 'VSS', 'sa_p', 'ckdb', 'up'),
+        ('MRXP', 'nmos', 0.3, 0.13, 1, 49.39, 'VSS', 'xp', 'ckdb', 'up'),
+        ('MNP', 'nmos', 1.5, 0.4, 1, 51.52, 'VSS', 'sa_p', 'sa_n', 'both'),
+        ('MPP', 'pmos', 2, 0.26, 1, 56.36, 'sa_p', 'xp', 'sa_n', 'down'),
+        ('MSP', 'pmos', 8, 0.5, 2, 58.28, 'ts', 'xp', 'dip', 'down'),
+        ('MT2', 'pmos', 8, 0.13, 2, 61.34, 'VDD', 'ts', 'ckdb', 'up'),
+        ('MSN', 'pmos', 8, 0.5, 2, 63.66, 'ts', 'xn', 'din', 'down'),
+        ('MPN', 'pmos', 2, 0.26, 1, 66.7, 'xn', 'sa_n', 'sa_p', 'down'),
+        ('MNN', 'nmos', 1.5, 0.4, 1, 71.4, 'sa_n', 'VSS', 'sa_p', 'both'),
+        ('MRXN', 'nmos', 0.3, 0.13, 1, 73.8, 'xn', 'VSS', 'ckdb', 'up'),
+        ('MRSN', 'nmos', 0.3, 0.13, 1, 75.8, 'sa_n', 'VSS', 'ckdb', 'up'),
     ],
     'passives': [
-        ('rppd', 2.0, ('INP', 'ip', 3.8)),
-        ('rppd', 4.5, ('INN', 'in', 3.8)),
+        ('rppd', 2.0, ('INP', 'ip', 19)),
+        ('rppd', 4.5, ('INN', 'in', 19)),
         ('ntap', 6.2, ('VDD',)),
         ('pmos cap', 7.5, ('ip', 'VDD')),
-        ('pmos cap', 20.3, ('in', 'VDD')),
-        ('ntap', 33.0, ('VDD',)),
+        ('pmos cap', 19.5, ('in', 'VDD')),
+        ('ntap', 31.0, ('VDD',)),
+        ('cmim', 33.9, ('dip', 'VSS', 6)),
+        ('cmim', 45.9, ('ct', 'VSS', 14)),
+        ('cmim', 65.9, ('din', 'VSS', 6)),
+        ('ptap', 76.0, ('VSS',)),
     ],
-    'passive_well': (1.4, 35.5, 11.6),
-    # clock drivers 1.2 um clear of the latch buffers, so that CK does not reach the xn drop
+    'passive_well': (1.4, 32.4, 21.0),
     'gates': [
-        ('sg13g2_buf_2', 1.0, {'A': 'xp', 'X': 'rawa low'}),
-        ('sg13g2_buf_2', 3.4, {'A': 'xn', 'X': 'rawb low'}),
-        ('sg13g2_inv_4', 7.0, {'A': 'CK', 'Y': 'ckb'}),
-        ('sg13g2_inv_2', 9.88, {'A': 'CK', 'Y': 'ckd'}),
-    ] + hold_gates(21.0),
-    'jogs': hold_jogs(21.0),
-    'links': {'ckd': 16.23},
-    # a VSS column between the last ckb gate column and the xn column beside it: without it
-    # ckb reached xn 0.37 fF and xp 0.15 fF
-    'guards': [('VSS', 11.9, 'ckb')],
+        ('sg13g2_inv_2', 1.0, {'A': 'vp', 'Y': 'above'}),
+        ('sg13g2_inv_2', 2.92, {'A': 'vn', 'Y': 'below'}),
+        ('sg13g2_nand2_1', 4.84, {'A': 'lat_pb', 'B': 'vp', 'Y': 'up'}),
+        ('sg13g2_nand3_1', 6.76, {'A': 'up jog', 'B': 'lat_nb', 'C': 'rstb', 'Y': 'vp'}),
+        ('sg13g2_nand3_1', 9.16, {'A': 'un jog', 'B': 'lat_pb', 'C': 'rstb', 'Y': 'vn'}),
+        ('sg13g2_nand2_1', 11.56, {'A': 'lat_nb', 'B': 'vn', 'Y': 'un'}),
+        ('sg13g2_inv_1', 13.48, {'A': 'RST low', 'Y': 'rstb'}),
+        ('sg13g2_inv_1', 15.4, {'A': 'CK', 'Y': 'ckb'}),
+        ('sg13g2_dlygate4sd3_1', 16.84, {'A': 'ckb', 'X': 'ckm'}),
+        ('sg13g2_dlygate4sd3_1', 21.16, {'A': 'ckm', 'X': 'ckdb'}),
+        ('sg13g2_nand3_1', 34.0, {'A': 'CK jog', 'B': 'lat_pb', 'C': 'lat_nb', 'Y': 'pab'}),
+        ('sg13g2_inv_1', 37.2, {'A': 'pab', 'Y': 'pa'}),
+        ('sg13g2_inv_1', 50.59, {'A': 'sa_n', 'Y': 'lat_nb'}),
+        ('sg13g2_inv_1', 72.47, {'A': 'sa_p', 'Y': 'lat_pb'}),
+    ],
+    'jogs': {'up': (9.3, 'jog'), 'un': (11.7, 'jog'), 'CK': (35.45, 'jog')},
 }
 
 
@@ -966,13 +987,18 @@ def comparator(d, spec):
         d.pcell('ntap1', x, 1.0, w='1u', l='1u')
         d.dot('Metal1', 'Metal2', x + 0.5, 1.5)
         land('VDD', x + 0.5, 1.5)
+    for x in spec.get('ptaps', []):
+        d.pcell('ptap1', x, 0.0, w='1u', l='1u')
+        d.dot('Metal1', 'Metal2', x + 0.5, 0.5)
+        land('VSS', x + 0.5, 0.5)
     well_top = max(w / ng for _, kind, w, _, ng, *_ in spec['devices'] if kind == 'pmos') + 0.31
-    d.box('NWell', spec['well'][0], -0.31, spec['well'][1], max(well_top, 1.61))
+    for x1, x2 in spec['wells']:
+        d.box('NWell', x1, -0.31, x2, max(well_top, 1.61))
 
     # device row
     for name, kind, w, l, ng, x, source, drain, gate, way in spec['devices']:
         pins = single_switch(d, kind, w, l, x) if ng == 1 else finger_switch(d, kind, w, l, ng, x)
-        xs, ys = pins['source']
+        xs, ys = pins['far source' if name in spec['far_sources'] else 'source']
         d.dot('Metal1', 'Metal2', xs, ys)
         land(source, xs, ys)
         xd, yd = pins['drain']
@@ -985,15 +1011,6 @@ def comparator(d, spec):
             rise(gate, xg, yg)
         if way in ('up', 'both'):
             up(gate, xg, yg)
-    for net, x in spec['links'].items():
-        d.dot('Metal3', 'Metal4', x, rail_of(spec, net))
-        reach.setdefault('rail ' + net, []).append(x)
-        up(net, x, rail_of(spec, net))
-    # guard columns on a supply, from its rail up to a track
-    for net, x, top_track in spec.get('guards', []):
-        d.dot('Metal3', 'Metal4', x, rail_of(spec, net))
-        reach.setdefault('rail ' + net, []).append(x)
-        column(x, rail_of(spec, net), track_of(spec, top_track))
 
     # passives; their via stacks stand alone, so each is drawn 0.15 um2 for the metal area rule
     top = rail_of(spec, spec['rails'][-1]) - 1.2
@@ -1039,7 +1056,8 @@ def comparator(d, spec):
                 reach.setdefault('low ' + net, []).append(px)
             elif net.endswith(' jog'):
                 net = net[:-4]
-                xj, yj = spec['jogs'][net], lower_of(spec, 'jog')
+                xj, lane = spec['jogs'][net]
+                yj = lower_of(spec, lane)
                 d.box('Metal2', px - 0.1, py, px + 0.1, yj)
                 d.drop(px, yj)
                 track(d, 'Metal3', yj, px, xj)
@@ -1065,10 +1083,12 @@ def comparator(d, spec):
 
     # tracks; the two nets of each matched pair get the same length
     for pair in spec['matched']:
-        keys = ['rail ' + net for net in pair]
-        span = [x for key in keys for x in reach[key]]
-        for key in keys:
-            reach[key] = span
+        for prefix in ('rail ', ''):
+            keys = [prefix + net for net in pair]
+            if all(key in reach for key in keys):
+                span = [x for key in keys for x in reach[key]]
+                for key in keys:
+                    reach[key] = span
     for net, other in spec['spans'].items():
         reach['rail ' + net] = reach['rail ' + net] + reach['rail ' + other]
     for net, xs in reach.items():
@@ -1086,6 +1106,14 @@ def comparator(d, spec):
     xl, yl = SUPPLY_LANDS[spec['shield']]
     d.box('Metal2', xl - 0.1, yl, xl + 0.1, max(ys))
     for y in ys:
+        track(d, 'Metal3', y, -2.2, right)
+        d.dot('Metal2', 'Metal3', xl, y)
+
+    # shield rails and lower tracks, tapped where their supply's land runs down to its rail
+    shields = [(net, rail_of(spec, net)) for net in spec['rails'] if ' shield' in net]
+    shields += [(net, lower_of(spec, net)) for net in spec['lower'] if ' shield' in net]
+    for net, y in shields:
+        xl = SUPPLY_LANDS[net.split()[0]][0]
         track(d, 'Metal3', y, -2.2, right)
         d.dot('Metal2', 'Metal3', xl, y)
     return reach
@@ -1150,8 +1178,8 @@ def main():
     # comparators right of their charge sources; columns left of each (x from its origin):
     # rail from the reservoir's strap bar -8, CKC -7, RST -6, decisions -4.5 and -3.5
     # Any comparator spec fits here whose cell has the rails INP and INN, the track CK, the
-    # lower track RST and its held decisions on the tracks 'above' and 'below'.
-    for side, spec, x0 in (('P', LATCH_N, CP_X), ('M', LATCH_P, CM_X)):
+    # lower track RST and its decisions on the tracks 'above' and 'below'.
+    for side, spec, x0 in (('P', CLEAN_N, CP_X), ('M', CLEAN_P, CM_X)):
         d.cell = d.layout.create_cell(spec['name'])
         reach = comparator(d, spec)
         d.cell = d.top
