@@ -77,6 +77,29 @@ profile: $(VVP) core
 	  printf "%.1f CPU-s a cycle, %.0f accepted and %.0f rejected points a cycle, %.1f iterations a point\n", \
 	  t / n / 22, a / n / 22, r / n / 22, i / (a + r)}'
 
+# regulator power by block, 20 cycles of the whole circuit at tt
+# A copy of the top level gets a 0 V source in each block's VDD pin, and a copy of the MDAC
+# one in its switch drivers' VDDA pins. Every VDD pin must end up behind a probe.
+POWER = build/power
+power: $(VVP) core
+	@mkdir -p $(POWER)
+	sed -e '/^XPG /s/ VDD / vdd_phasegen /' \
+	  -e '/ nenreg_core$$/s/ VDD / vdd_core /' \
+	  -e '/^XC[DC][PMC] /s/ VDD / vdd_comparators /' \
+	  -e '/^XS[DC][PMC]2* /s/ VDD / vdd_sources /' \
+	  -e '/^XPDG /s/ VDD / vdd_sources /' \
+	  -e '/^XCH[PMC] /s/ VDD / vdd_chargers /' \
+	  -e '/^XSQ/s/ VDD / vdd_sequencer /' \
+	  -e '/^XK[CD]M /s/VDD/vdd_setpoints/g' \
+	  -e '/^\.ends nenreg/i Vphasegen VDD vdd_phasegen 0\nVcore VDD vdd_core 0\nVcomparators VDD vdd_comparators 0\nVsources VDD vdd_sources 0\nVchargers VDD vdd_chargers 0\nVsequencer VDD vdd_sequencer 0\nVsetpoints VDD vdd_setpoints 0' \
+	  cells/nenreg.spice > $(POWER)/nenreg.spice
+	sed -e '/^XBP/s/ VDDA / vdda_drive /' -e '/^\.ends mdac/i Vdrive VDDA vdda_drive 0' \
+	  cells/mdac.spice > $(POWER)/mdac.spice
+	@if grep -n '^[X+].*[ []VDDA*[] ]' $(POWER)/nenreg.spice | grep -v '^[0-9]*:XMDAC '; then \
+	  echo "power: a VDD pin above has no probe" >&2; exit 1; fi
+	@if ! grep -q '^XBP.* vdda_drive ' $(POWER)/mdac.spice; then echo "power: no switch driver probed" >&2; exit 1; fi
+	$(SIGNOFF) sim $(CONFIG) power --corner tt --samples 0 --out $(POWER)/run
+
 # sequencer testbench in Icarus; prints failures and unknown_outputs
 TB = build/tb_nenreg_seq.vvp
 seq-bench:

@@ -16,8 +16,8 @@ VDEC0 dec0_s 0 0
 .control
 set num_threads=1
 set xtrtol=14
-save vdd i(VDD) phi2e vrefp_c vrefm_c xdut.phi1 xdut.phi2
-tran 0.1n 4760n 0 1n uic
-wrdata clean.dat v(phi2e) v(vrefp_c) v(vrefm_c) v(xdut.phi1) v(xdut.phi2) i(VDD) v(vdd)
+save vdd i(VDD) phi2e vrefp_c vrefm_c xdut.xmdac.phi1s xdut.xmdac.phi2s
+tran 0.1n 5360n 0 1n uic
+wrdata clean.dat v(phi2e) v(vrefp_c) v(vrefm_c) v(xdut.xmdac.phi1s) v(xdut.xmdac.phi2s) i(VDD) v(vdd)
 .endc
 .end

@@ -24,24 +24,24 @@ def synthetic(cycles, rail_values, vdd=1.2, phi2e_fall=18.6e-9, current=-100e-6)
 
 
 def test_band_and_mean_of_known_record():
-    values = np.full(240, 0.3e-3)
-    values[45] = 0.9e-3   # inside the measured window
-    values[50] = -0.1e-3
-    values[25] = 5e-3     # settling cycle, must be ignored
-    result = clean.measure(synthetic(240, values))
+    values = np.full(270, 0.3e-3)
+    values[75] = 0.9e-3   # inside the measured window
+    values[80] = -0.1e-3
+    values[55] = 5e-3     # settling cycle, must be ignored
+    result = clean.measure(synthetic(270, values))
     assert result["band_mv"] == pytest.approx(1.0, abs=1e-6)
     assert result["mean_error_mv"] == pytest.approx(0.3 + (0.6 - 0.4) / 200, abs=1e-6)
 
 
 def test_power_and_nonoverlap():
-    result = clean.measure(synthetic(240, np.zeros(240), current=-100e-6))
+    result = clean.measure(synthetic(270, np.zeros(270), current=-100e-6))
     assert result["power_uw"] == pytest.approx(120.0, rel=1e-3)
     assert result["nonoverlap_ps"] == pytest.approx(300.0, abs=15)
 
 
 def test_samples_taken_on_falling_edge_not_rising():
     # a value present only in the first half of phi2 would show if rising edges were used
-    waves = synthetic(240, np.zeros(240))
+    waves = synthetic(270, np.zeros(270))
     phase = np.mod(waves["time"], PERIOD)
     early = (phase > 9.7e-9) & (phase < 12e-9)
     waves["vrefp_c"] = waves["vrefp_c"] + np.where(early, 2e-3, 0.0)
@@ -49,8 +49,8 @@ def test_samples_taken_on_falling_edge_not_rising():
 
 
 def test_sign_of_mean_error():
-    low = clean.measure(synthetic(240, np.full(240, -2e-3)))
-    high = clean.measure(synthetic(240, np.full(240, 2e-3)))
+    low = clean.measure(synthetic(270, np.full(270, -2e-3)))
+    high = clean.measure(synthetic(270, np.full(270, 2e-3)))
     assert low["mean_error_mv"] == pytest.approx(-2.0, abs=1e-6)
     assert high["mean_error_mv"] == pytest.approx(2.0, abs=1e-6)
 
