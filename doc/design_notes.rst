@@ -152,6 +152,19 @@ Fifteen settling cycles were too few
    0.46 mV from cycle 30 on, in the CI record of commit 72ee8b3), and the record was also three
    phases short. The bench is back at 30 settling cycles.
 
+Settling cycles against a 3-sigma offset
+   A clean rail starts the measured window wherever its own comparator's trip point puts it,
+   and a warm start presets it at the setpoint. In a partial record of ``make sine`` on
+   commit 941d501 (schematic core, stopped at 3.26 us, read for diagnosis only) the shorted
+   start left VREFP_C 2.3 mV high and VREFM_C 1.8 mV low. The shorts opened by cycle 7, and
+   the rails then walked in at 0.12 mV (VREFP_C, down packets) and about 0.07 mV a cycle
+   (VREFM_C, up packets) and sat in their band from cycle 22. A 3-sigma trip point of
+   ``cmp_clean_n`` (1.17 mV sigma) is 3.5 mV away, 30 to 50 cycles at those rates, so the clean
+   bench now settles for 60 cycles before its 200 measured ones. The dirty bench measures 30
+   cycles after 6. In its record at tt on commit 941d501 the means moved by at most 0.5 mV
+   when the window was moved to 3, 7 or 10 settling cycles or cut to 20 measured ones
+   (3.51 to 3.85 mV on VREFP, -2.53 to -3.29 mV on VREFM), under a tenth of the 16 mV margin.
+
 Operating point of the phase generator failed at ss_cold
    The latches in the kit cells have no unique DC solution. Whole-circuit decks start with
    ``uic``, PD asserted and the reservoirs set by ``.ic``, so every latch starts from a defined
@@ -300,8 +313,9 @@ Open: clean comparator offset
    2/0.5 um cross-coupled NMOS cut that pair's share by three but pushed the delay at ss_cold
    past the packet window.
 
-   Until both rows hold with margin, the core's clean loops decide with ``cmp_latch_n`` and
-   ``cmp_latch_p`` behind ``cmp_hold``.
+   The core's clean loops decided with ``cmp_latch_n`` and ``cmp_latch_p`` behind a hold cell
+   until the packet window was moved (see the note on the clean packet window below). Since then ``cmp_clean_n``
+   and ``cmp_clean_p`` decide them, with the offset figures above.
 
 ``cmp_clean_n`` hysteresis came from its output latches
    With the enlarged latch, ``cmp_clean_n`` had 0.10, 0.047 and 0.17 mV of hysteresis at tt,
@@ -320,6 +334,29 @@ Open: clean comparator offset
    0.1 ns before the clean packet window opens. The mismatch draw of ``cmp_clean_p`` moved with
    the three new instances ahead of it.
 
+
+The clean packet window opened before the clean decision
+   With the window taken from the third XO cell, PKC opened 3.29 ns after phi1 at ss_cold,
+   about 0.3 ns after ``cmp_clean_p`` reached its output for a 0.2 mV input (3.01 ns), so a
+   smaller input or a slower corner would start a packet on a decision still forming. The
+   window now opens at the fourth cell. The
+   ``phasegen`` bench clocks both clean comparators from its own CKC with 0.2 mV inputs
+   through the real impedances and times both from phi1:
+
+   ===========================  ======  ========  ========
+   figure (ns)                  tt      ss_cold   ff_hot
+   ===========================  ======  ========  ========
+   ``cmp_clean_n`` decision     1.66    2.52      1.36
+   ``cmp_clean_p`` decision     2.04    3.01      1.64
+   PKC opens                    3.26    4.64      2.66
+   margin                       1.22    1.63      1.03
+   window                       6.27    4.62      6.99
+   ===========================  ======  ========  ========
+
+   The row ``clean_packet_margin`` holds the margin to 0.5 ns, since ``cmp_clean_p`` was
+   0.54 ns slower at the crossed corner ``ss_cold_bcs`` than at ``ss_cold``. In the ``qsrc``
+   bench with the 4.6 ns window of ss_cold the clean VREFP up packet came to 6.666 fC against
+   6.677 fC in a 7.5 ns window.
 Dirty StrongARMs scattered by 9 to 12 mV
    A trip-point search through the real source impedances (``cmp_trip`` bench, one decision a
    step) over 16 samples at tt gave sigmas of 8.6 mV for ``cmp_latch_n`` at 0.95 V and 12 mV
@@ -413,6 +450,24 @@ MDAC carried residue from one cycle to the next at ss_cold
    crossover charge at tt, because the slow CMFB carries their common-mode injection past XO.
    Open: 1.4 to 1.6 mV of memory at ss_cold and 4.3 mV at ss_cold_bcs.
 
+MDAC switch gates were charged from VDD
+   The phase generator's inv_4 drivers fed the MDAC's and the OTA's switches directly, about
+   354 um of gate width, so their switching counted as regulator power. The MDAC now buffers
+   its six phases with kit cells on VDDA (buf_16 on PHI1B down to buf_1 on PHI1EB, each about
+   six times its input in gate width), and the phase generator's drivers shrank to inv_1 and
+   inv_2. The buffers' sharp edges left up to 290 ps less non-overlap at the switch gates than
+   the slow lines had, so a ``dlygate4sd2`` now sits in each cross-coupling of the phase
+   generator. Every gap at the switch gates is then at least as wide as before (phi1 falling
+   to phi2 rising 629, 982 and 452 ps at tt, ss_cold and ff_hot, against 553, 898 and 392 ps).
+   The buffers delay phi2 at the switches by 0.11 to 0.16 ns, so the XO chain now starts
+   behind a copy of the phi2 buffer with its switch load, which keeps XO where it was against
+   the switches. In the ``mdac`` bench, whose crossover sources stay 4 ns after its own ideal
+   phi2, the charge into VREFP after XO rose from 9.0 to 12.2 fC at ss_cold (3.7 to 4.1 fC at
+   tt). In the whole circuit the crossover sits behind the buffered phi2, and the ``xover``
+   bench, which runs the real phase generator and MDAC, gives at most 1.28 fC into VREFP_C and
+   2.15 fC into VREFM_C per crossover at the locked corners (ss_cold), against 3 fC.
+   The OTA's phase margins did not move (86.0, 99.2 and 77.8 deg).
+
 Floating nodes in the stability bench
    1 Tohm resistors could not hold the top plates, because the input pair's gate leakage moved
    them by about 0.45 V. 1 MH inductors hold the DC level without loading the loop.
@@ -493,18 +548,40 @@ The drawn clean comparators
    sa_p/sa_n  ``ckd`` 0.583/0.595              ``ckdb`` 0.507/0.516
    =========  ===============================  ===============================
 
-Open: the extracted core draws 360 uW at tt
-   The same ``make extracted`` run gave 359.9 uW against 350 uW, where the schematic core
-   gives 325.6 uW. 0 V sources in series with each block's VDD pin, over 20 cycles of the
-   profile deck on the extracted core (tt), gave 108 uW for ``phasegen``, 97 uW for the core,
-   36, 30 and 12 uW for the VREFP, VREFM and VCM dirty comparators and 10 uW for the VREFP
-   dirty source. The extracted wiring spreads its 34 uW over many nets: from each net's
-   capacitance and its rising swing a cycle, CKC (50 fF) and PKC (31 fF) take about 2 to 3 uW
-   each, the crossover drivers' outputs about 5 uW and the two comparators' latch, tail and
-   integrating nodes about 14 uW. The XO chain's MOS gate loads take about 40 uW of the phase
-   generator's share (see the note on the eleven delay cells), so they are the first place to
-   look, ahead of the comparators' rail lengths. An eight-cell chain was run only in a copy of the
-   project (see the note on the eleven delay cells).
+The extracted core drew 360 uW at tt
+   ``make extracted`` (the clean bench on the extracted core, outside CI then) on commit
+   e7b7f8f gave 359.9 uW against 350 uW, where the schematic core gave 325.6 uW. 0 V sources in
+   series with each block's VDD pin, over 20 cycles of the profile deck on the extracted core
+   (tt), gave 108 uW for ``phasegen``, 97 uW for the core, 36, 30 and 12 uW for the VREFP,
+   VREFM and VCM dirty comparators and 10 uW for the VREFP dirty source. The extracted wiring
+   spreads its 34 uW over many nets: from each net's capacitance and its rising swing a cycle,
+   CKC (50 fF) and PKC (31 fF) take about 2 to 3 uW each, the crossover drivers' outputs about
+   5 uW and the two comparators' latch, tail and integrating nodes about 14 uW. The XO chain's
+   MOS gate loads take about 40 uW of the phase generator's share (see the note on the eleven
+   delay cells).
+
+   Most of the excess was the MDAC's switch drive, which now sits on VDDA (see the note on the
+   MDAC's switch gates). ``make power`` gives the breakdown by block from 0 V sources in each
+   block's supply pin, averaged over cycles 6 to 21 of a warm start with the pseudo-random
+   codes, on the extracted core at tt (commit c407db0):
+
+   ==================================================  ========
+   supply branch                                       uW
+   ==================================================  ========
+   phase generator                                     103.6
+   core (clean comparators, clean sources, crossover)  96.1
+   dirty and VCM comparators                           88.3
+   dirty and VCM sources                               15.0
+   sequencer output buffers                            0.6
+   start-up chargers                                   0.5
+   VDD in all                                          304.0
+   MDAC switch drivers, on VDDA                        40.3
+   OTA and its bias, on VDDA                           1225.1
+   ==================================================  ========
+
+   The same deck with the phase generator and MDAC of commit cb484de (drivers on VDD) gave
+   326.9 uW on VDD. The XO chain's gate loads remain the largest single item left in the phase
+   generator's share.
 
 Wire estimates refused by LVS
    The schematics carry ideal wire-load capacitors, which LVS cannot match. ``make core``

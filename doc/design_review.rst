@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before circuit work, by reading it against the specification and
 working concrete cases by hand. The first review (R1 to R11) changed the plan before any
 transistor was drawn. The second (S1 to S3) came with the first circuits and is checked against
-them. A third (B1 to B5, V1 to V7) came from the first cut's own runs. Each finding keeps the test or run that covers it. Where nothing covers it yet, the table
-says so, and the item stands in ``signoff/pending``.
+them. A third (B1 to B5, V1 to V7) came from the first cut's own runs, and a fourth (C1 to C6)
+from the decks of three later landings. Each finding keeps the test or run that covers it.
+Where nothing covers it yet, the table says so, and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -33,7 +34,7 @@ First review
      - serious
      - Clean reservoirs of 100 pF each, a boosted dirty VREFP source on 30 pF, chargers and
        setpoint capacitors in MOS.
-     - DRC of ``nenreg_core``; not built yet (no layout)
+     - DRC of ``nenreg_core`` in ``signoff/nenreg_core.toml``
    * - R3
      - The CI time did not close: about 6,100 whole-circuit cycles at 4.8 CPU-seconds a cycle.
      - serious
@@ -160,9 +161,7 @@ those runs. B1 to B5 come from the runs and V1 to V7 from the reading.
        time step, so their bench runs at ``1e-4``. They pass every constant-input row at every
        corner and, with larger latch devices, their 2 mV offset rows on 4 samples.
        ``cmp_clean_n``'s output latches now take buffered set inputs, which removed its
-       0.17 mV of hysteresis. ``cmp_clean_p`` has little offset margin over 8 seeds and
-       ``cmp_clean_n`` little delay margin at ss_cold, so the clean loops still decide with
-       the StrongARMs of the dirty loops behind a hold cell (``cmp_hold``).
+       0.17 mV of hysteresis. Both now decide the clean loops in the core (see C2).
      - ``cmp_clean`` block bench, rows ``clean_cmp_errors_*``, ``clean_cmp_errors_idle_*``,
        ``clean_cmp_hysteresis_*`` at every corner and ``clean_cmp_offset_*`` over samples
    * - B2
@@ -246,3 +245,69 @@ those runs. B1 to B5 come from the runs and V1 to V7 from the reading.
      - Comparator benches drive both inputs through their real impedances and the on-chip
        setpoint capacitors.
      - ``cmp_trip`` and ``cmp_clean`` block benches
+
+Review after three more landings
+--------------------------------
+
+The landed project was read again and its decks were rerun side by side with other solver
+settings and a second code sequence. The architecture did not change, so C1 to C6 come from
+those runs and readings alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - A second pseudo-random sequence stopped the clean bench at tt with a time step too small
+       at 0.66 us, where the committed one runs to the end. ngspice retries a rejected step
+       from the last Newton iterate, which the kit's OSDI MOS models turn into NaN. Smaller
+       steps (``xtrtol=7``, ``reltol=1e-4``) finished more runs at two to three and a half
+       times the time points.
+     - serious
+     - CI keeps ``xtrtol=14``. A row whose run stops stays in ``signoff/pending`` with a
+       reason that starts with 'tool:' and gives the stop time. The model is to stand in for
+       it, checked against short transistor records at every corner, and ``make corners`` is
+       to record the long runs at ``reltol=1e-4``.
+     - ``signoff/pending``; ``model_check``, the model's band rows and ``make corners`` are
+       not built yet
+   * - C2
+     - The specification's clean comparators met their own rows but were not in the loop. The
+       core decided with the dirty loops' StrongARMs behind a hold cell.
+     - serious
+     - ``cmp_clean_n`` and ``cmp_clean_p`` decide the clean loops in the schematic and the
+       drawn core. The clean packet window opens one XO cell later, 1.0 to 1.6 ns after the
+       later clean decision.
+     - ``clean`` bench; ``phasegen`` bench, rows ``clean_packet_margin`` and
+       ``clean_packet_decisions``; ``cmp_clean`` rows; DRC and LVS of ``nenreg_core``
+   * - C3
+     - The phase generator drove the MDAC's and the OTA's switch gates from VDD, so MDAC
+       switching counted as regulator power.
+     - serious
+     - The MDAC buffers its six switch phases with kit cells on VDDA. A delay cell in each
+       cross-coupling of the phase generator keeps the non-overlap at the switch gates.
+     - ``regulator_power`` on the extracted core; ``make power`` for the breakdown by block
+       and the drive on VDDA
+   * - C4
+     - Every whole-circuit row was judged on the schematic core.
+     - serious
+     - ``nenreg_core`` has its layout key in ``signoff/nenreg.toml``, and its wire estimates
+       left ``cells/nenreg_core.spice``.
+     - every whole-circuit bench in CI
+   * - C5
+     - CI fitted its two hours only because most long runs stopped early.
+     - serious
+     - The dirty bench already ran 6 plus 30 cycles, fewer than the 10 plus 40 proposed, and
+       stays so. The clean bench's settling grew from 30 to 60 cycles, so that a clean rail can
+       walk to a 3-sigma comparator trip point before the measured window.
+     - CI wall time and whole-circuit cycles, in the README
+   * - C6
+     - ``make sine`` had no recorded result, and this table still called the core's DRC
+       unbuilt.
+     - minor
+     - The sine run's stop is recorded with its commit, and the table is up to date.
+     - README

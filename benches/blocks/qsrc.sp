@@ -1,7 +1,8 @@
 qsrc block bench: packet charge, top-plate extremes and energy of every charge source
 
 .param vrail_p = 0.95 vrail_m = 0.25 vrail_c = 0.6
-.param pk_dirty_high = 15n pk_clean_high = 7.5n
+* The clean window is the shortest that PKC gives at the locked corners (ss_cold).
+.param pk_dirty_high = 15n pk_clean_high = 4.6n
 .csparam pk_dirty_high = {pk_dirty_high} pk_clean_high = {pk_clean_high}
 .param bidir_m_up = 2.5f bidir_m_dn = 54f
 .param start_p = 10p start_m = 2p start_c = 0.5p

@@ -18,13 +18,13 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 ```
  VSETP_D   VSETM_D   VSETCM         VSETP_C        VSETM_C
     |         |         |              |              |           nenreg_core (drawn)
- cmp_latch_n cmp_latch_p cmp_latch_n  +-cmp_latch_n--+-cmp_latch_p-+ cmp_hold each -+
+ cmp_latch_n cmp_latch_p cmp_latch_n  +-cmp_clean_n--+-cmp_clean_p------------------+
     |         |         |             | qsrc_bidir     qsrc_bidir                   |
  qsrc_up   qsrc_dn   qsrc_vcm         | 100 pF         100 pF       start-up shorts |
  (boosted) (1 pF)    (30 fF)          |  VREFP_C       VREFM_C                      |
  + 0.35 pF pull-down on VREFP         |         xover_bank ------------------------+--> Cs bottom plates
  30 pF     20 pF     8 pF             +------------^                                     |
- qsrc_start chargers on VREFP_D, VREFM_D, VCM                          mdac + ota --> VOUTP/N
+ qsrc_start chargers on VREFP_D, VREFM_D, VCM        mdac (switch buffers on VDDA) + ota --> VOUTP/N
  CLK --> phasegen: phi1, phi2, PHI1E, PHI2E, XO (4 loaded delay cells), CKD, PKD, CKC (lgcp), PKC
  PD, DEC[3:0], dirty decisions --> nenreg_seq (d_cosim): RUN, AMP, ENC, chargers, shorts, pull-down
 ```
@@ -101,13 +101,13 @@ would take longer by the cycles that the stopped runs now skip. A cycle takes 14
 
 | block | file | function |
 |---|---|---|
-| clean comparators | `cells/cmp_clean_n.spice`, `cells/cmp_clean_p.spice` | integrating preamplifier and StrongARM, every node reset each cycle, SR output latch; NMOS input for VREFP, PMOS for VREFM. Not in the core yet, see below |
-| dirty, VCM and stand-in clean comparators | `cells/cmp_latch_n.spice`, `cells/cmp_latch_p.spice`, `cells/cmp_hold.spice` | StrongARM with a current-limited tail and charge dummies, 3 mV offset sigma; `cmp_hold` keeps a clean decision through idle cycles |
+| clean comparators | `cells/cmp_clean_n.spice`, `cells/cmp_clean_p.spice` | integrating preamplifier and StrongARM, every node reset each cycle, SR output latch cleared by RST; NMOS input for VREFP, PMOS for VREFM |
+| dirty and VCM comparators | `cells/cmp_latch_n.spice`, `cells/cmp_latch_p.spice` | StrongARM with a current-limited tail and charge dummies, 3 mV offset sigma |
 | charge sources | `cells/qsrc_up.spice`, `qsrc_dn`, `qsrc_bidir`, `qsrc_vcm`, `qsrc_start` | boosted 0.25 pF up packet on dirty VREFP, 1 pF down packet on dirty VREFM and a 0.35 pF start-up pull-down on VREFP, clean packets of 4.5/12.5 fF (VREFP) and 2.5/54 fF (VREFM), 30 fF each way on VCM, MOS-capacitor chargers of 10, 2 and 0.5 pF |
 | crossover bank | `cells/xover_bank.spice` | dirty and clean reference switches per bottom plate, break-before-make beside the switches, dummies for the dirty and the clean switches, VCM transmission gates |
-| phase generator | `cells/phasegen.spice` | kit cells only: non-overlapping phases, PHI2E, XO from four `sg13g2_dlygate4sd3_1` loaded with MOS gates, comparator clocks and packet windows, `sg13g2_lgcp_1` on the clean clock |
-| MDAC | `cells/mdac.spice`, `cells/ota.spice` | 1.5-bit flip-around, Cs = Cf = 0.5 pF a side, two-stage Miller OTA with switched-capacitor CMFB |
-| core | `cells/nenreg_core.spice`, `layout/nenreg_core.py` | clean loops, 100 pF reservoirs (16 cap_cmim units each), crossover bank, start-up shorts; drawn, DRC clean and LVS matched |
+| phase generator | `cells/phasegen.spice` | kit cells only: non-overlapping phases with a delay cell in each cross-coupling, PHI2E, XO from four `sg13g2_dlygate4sd3_1` loaded with MOS gates, comparator clocks and packet windows, `sg13g2_lgcp_1` on the clean clock |
+| MDAC | `cells/mdac.spice`, `cells/ota.spice` | 1.5-bit flip-around, Cs = Cf = 0.5 pF a side, its six switch phases buffered by kit cells on VDDA, two-stage Miller OTA with switched-capacitor CMFB |
+| core | `cells/nenreg_core.spice`, `layout/nenreg_core.py` | clean comparators and sources, 100 pF reservoirs (16 cap_cmim units each), crossover bank, start-up shorts; drawn, DRC clean and LVS matched, extracted in every whole-circuit bench |
 | top | `cells/nenreg.spice` | dirty loops, VCM loop, chargers, setpoint capacitors, phases, sequencer, MDAC |
 | sequencer | `rtl/nenreg_seq.sv` | PD synchroniser, chargers after eight belows, shorts and the VREFP pull-down, decimated clean clock enable |
 
@@ -118,7 +118,7 @@ would take longer by the cycles that the stopped runs now skip. A cycle takes 14
 | port | direction | level | function |
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | regulator, comparators, sources, crossover bank, phases |
-| VDDA | supply | as VDD | OTA and MDAC switches |
+| VDDA | supply | as VDD | OTA, MDAC switches and their drivers |
 | VSS | ground | 0 V | |
 | CLK | input | CMOS | 50 MHz, sampling while high |
 | PD | input | CMOS | power-down, active high |
@@ -136,18 +136,23 @@ would take longer by the cycles that the stopped runs now skip. A cycle takes 14
 ## Timing
 
 The period is 20 ns. Each figure below comes from the `phasegen` block bench on the schematic
-(`make bench BENCH=phasegen CORNER=...`), with 60 fF loads on the phases.
+(`make bench BENCH=phasegen CORNER=...` on commit c407db0). Its phases drive the MDAC's
+switch buffers and the crossover bank's gates, and its CKC clocks both clean comparators with
+0.2 mV inputs through the real impedances.
 
 | event | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| XO after phi2 rises | 4.04 ns | 5.77 ns | 3.08 ns |
-| clean window, XO to PHI2E falling | 5.34 ns | 3.24 ns | 6.49 ns |
-| dirty comparator clock after XO | 0.43 ns | 0.56 ns | 0.36 ns |
-| dirty packet window after XO | 0.80 ns | 1.06 ns | 0.67 ns |
-| clean packet window after phi1 rises | 2.34 ns | 3.29 ns | 1.94 ns |
-| non-overlap, phi1 falling to phi2 rising | 448 ps | 717 ps | 318 ps |
-| non-overlap, phi2 falling to phi1 rising | 336 ps | 562 ps | 236 ps |
-| phase generator power | 115 uW | 87 uW | 152 uW |
+| XO after phi2 rises | 4.08 ns | 5.91 ns | 3.10 ns |
+| clean window, XO to PHI2E falling | 5.22 ns | 3.01 ns | 6.40 ns |
+| dirty comparator clock after XO | 0.41 ns | 0.54 ns | 0.35 ns |
+| dirty packet window after XO | 0.78 ns | 1.02 ns | 0.66 ns |
+| clean comparator clock after phi1 rises | 0.17 ns | 0.26 ns | 0.12 ns |
+| later clean decision after phi1 rises (`cmp_clean_p`) | 2.04 ns | 3.01 ns | 1.64 ns |
+| clean packet window after phi1 rises | 3.26 ns | 4.64 ns | 2.66 ns |
+| clean packet window length | 6.27 ns | 4.62 ns | 6.99 ns |
+| non-overlap at the phase generator, phi1 falling to phi2 rising | 645 ps | 1006 ps | 468 ps |
+| non-overlap at the phase generator, phi2 falling to phi1 rising | 427 ps | 673 ps | 312 ps |
+| phase generator power | 105 uW | 79 uW | 138 uW |
 
 ## Running it
 
@@ -163,6 +168,7 @@ list, `signoff/pending`, which `make check` prints.
 | `make bench BENCH=dirty CORNER=ss_cold` | one bench at one corner |
 | `make core` | the core's GDS and its LVS reference, into `build/` |
 | `make profile` | 22 cycles of the whole circuit at tt, eight runs side by side, with the cost a cycle |
+| `make power` | regulator power by block at tt, and the MDAC's switch drive on VDDA |
 | `make sine` | the clean bench on a full-scale sine at 127/256 of the clock, outside CI |
 | `make crossed BENCH=qsrc` | one block bench at the four crossed corners of `benches/crossed.toml`, outside CI |
 
