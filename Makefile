@@ -11,7 +11,7 @@ CORE_CELLS = cells/nenreg_core.spice cells/cmp_clean_n.spice cells/cmp_clean_p.s
   cells/qsrc_bidir.spice cells/xover_bank.spice
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed profile sine distclean
+.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed profile power sine distclean
 
 all: clean-bench
 
