@@ -140,6 +140,26 @@ Open: time step too small in long whole-circuit runs
    harness only tests the explanation. It is not in the project and is not used for sign-off,
    so the rows that need these records stay pending with the reason marked as the tool's.
 
+   With the clean comparators and the extracted core in the whole circuit the stops moved
+   again. None of these was traced:
+
+   ========================================  ==========  ===============================
+   Run                                       Stop        Node named by ngspice
+   ========================================  ==========  ===============================
+   ``clean`` at tt, commit 941d501           0.844 us    ``ibias``
+   (schematic core)
+   ``sine`` at tt, commit 941d501            3.263 us    ``vinp``
+   (schematic core)
+   ``clean`` at ss_cold, CI of c407db0       4.925 us    ``vsetp_c``
+   ``clean`` samples 1, 2 and 4, CI of       0.405,      none, ``vsetm_c``, none
+   c407db0                                   1.565 and
+                                             1.825 us
+   ``dirty`` sample 7, CI of c407db0         0.145 us    none
+   ========================================  ==========  ===============================
+
+   The same CI ran to the end the start-up bench at every corner and the clean bench at ff_hot
+   and in sample 3, all of which had stopped with the netlist of the landing before.
+
    The ``cmp_trip`` bench went on bisecting with the previous step's decisions when a
    transient stopped early. It now counts such transients and prints no trip point if there
    was one, so the row fails.
@@ -248,9 +268,9 @@ PMOS StrongARM too slow at ss_cold
    and an inv_4 clock driver bring it to 902 ps.
 
 Clean second stage could not fire at ss_cold
-   A PMOS-input StrongARM after the NMOS preamplifier fires only below VDD - |Vtp|, which at
-   ss_cold lies below the pair's saturation. A ratioed second stage whose release devices are
-   cut once a decision is made replaced it. The release devices stay small because their gate
+   A PMOS-input StrongARM after the NMOS preamplifier fires only below VDD less the PMOS
+   threshold, which at ss_cold lies below the pair's saturation. A ratioed second stage whose
+   release devices are cut once a decision is made replaced it. The release devices stay small because their gate
    coupling pulls the latch the wrong way.
 
 Offset of 4 mV at ff_hot from one NOR on both latch nodes

@@ -303,7 +303,9 @@ those runs and readings alone.
      - serious
      - The dirty bench already ran 6 plus 30 cycles, fewer than the 10 plus 40 proposed, and
        stays so. The clean bench's settling grew from 30 to 60 cycles, so that a clean rail can
-       walk to a 3-sigma comparator trip point before the measured window.
+       walk to a 3-sigma comparator trip point before the measured window. With more long runs
+       now finishing, CI of commit c407db0 took 106 minutes on 8 cores for about 3,200
+       whole-circuit cycles.
      - CI wall time and whole-circuit cycles, in the README
    * - C6
      - ``make sine`` had no recorded result, and this table still called the core's DRC

@@ -31,71 +31,74 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 
 ## Results
 
-Every figure below is from the schematic unless it says otherwise. "CI" means the sign-off run
-of `.ci/run` on a clean clone of commit 7d6b1c8 with an empty HOME (`build/signoff/nenreg/report.json`
-and `spec/table.md` hold its figures); the commits after it change only documents. The clean
-comparators are not in the whole circuit.
+Every whole-circuit figure below is on the extracted core (`nenreg_core` drawn, extracted and
+put back into the whole circuit), and every block figure on the schematic. "CI" means the
+sign-off run of `.ci/run` on a clean clone of commit c407db0 with an empty HOME
+(`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures). The commits after it
+change only documents and `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.46 mV; 0.74 mV on the extracted core | | | CI; `make extracted` on commit e7b7f8f |
-| clean band, every corner | 1.5 mV | 0.46 mV | stopped at 2.94 us, time step too small | stopped at 2.26 us, time step too small | CI |
-| clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 to 4 stopped at 1.52, 2.86, 1.68 and 3.28 us; sample 5 7.2 mV over 182 cycles | | | CI |
-| clean mean error (reported) | none | +0.14 mV | | | CI |
-| dirty VREFP mean error | +-20 mV | +3.6 mV | +2.8 mV | +4.7 mV | CI |
-| dirty VREFM mean error | +-20 mV | -1.7 mV | -1.5 mV | -1.4 mV | CI |
-| dirty VREFP mean, 8 samples, 3 sigma | +-20 mV | -8.6 to +17.6 mV | | | CI |
-| dirty VREFM mean, 8 samples, 3 sigma | +-20 mV | -6.7 to +1.2 mV | | | CI |
-| start-up to the clean band | 300 cycles | stopped at 0.68 us, time step too small | stopped at 2.18 us | stopped at 1.84 us | CI |
-| dark start, VREFP_C and VREFM_C error after 150 cycles | +-5 mV (own rows) | | | -0.18 / -0.03 mV | CI |
-| regulator power | 350 uW at tt | 325.6 uW | | | CI |
+| clean band, 200 cycles | 1.0 mV at tt | 0.75 mV | | | CI |
+| clean band, every corner | 1.5 mV | 0.75 mV | stopped at 4.93 us, time step too small | 0.82 mV | CI |
+| clean band, 5 mismatch samples at tt | 1.5 mV | samples 3 and 5 0.73 and 0.74 mV; samples 1, 2 and 4 stopped at 0.41, 1.56 and 1.83 us | | | CI |
+| clean mean error (reported) | none | +0.86 mV (samples 3 and 5 +2.3 and +6.5 mV) | stopped | +0.16 mV | CI |
+| dirty VREFP mean error | +-20 mV | +3.5 mV | +2.3 mV | +4.8 mV | CI |
+| dirty VREFM mean error | +-20 mV | -3.0 mV | -2.3 mV | -3.4 mV | CI |
+| dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.145 us; the other seven give -2.2 to +10.5 mV (VREFP) and -8.5 to +5.3 mV (VREFM) | | | CI |
+| start-up to the clean band | 300 cycles | 55 cycles | 45 cycles | 43 cycles | CI |
+| dark start, VREFP_C and VREFM_C error after 150 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | CI |
+| regulator power, VDD | 350 uW at tt | 317.0 uW | | | CI |
+| MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
 | CMFB phase margin | 45 deg | 94.9 deg | 86.4 deg | 97.4 deg | CI |
-| crossover injection into VREFP_C / VREFM_C | 3 fC (own rows) | 1.19 / 1.46 fC | 0.36 / 1.33 fC | 0.29 / 0.87 fC | CI |
+| crossover injection into VREFP_C / VREFM_C | 3 fC (own rows) | 0.46 / 0.29 fC | 1.28 / 2.15 fC | 1.03 / 1.25 fC | CI |
+| clean packet window after the later clean decision | 0.5 ns (own row) | 1.22 ns | 1.63 ns | 1.03 ns | CI, `phasegen` |
 | dirty comparator offset sigma, 16 samples | 3 mV (own rows) | 2.97 mV VREFP, 2.60 mV VREFM | | | CI |
 | clean comparators, wrong decisions at +-0.2 mV, every cycle and at N = 16 | 0 (own rows) | 0 | 0 | 0 | CI, `cmp_clean` |
 | clean comparators, hysteresis n / p | 0.05 mV (own rows) | -0.014 / 0.002 mV | 0.020 / 0.004 mV | 0.002 / 0.011 mV | CI, `cmp_clean` |
-| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.09 mV p (an earlier draw of the same cmp_clean_p gave 1.98 mV over 8 seeds in a trip-search deck that is not in the project) | | | CI, `cmp_clean` |
-| clean preamplifier noise (stretch) | 100 uV | 80 / 55 uV | 68 / 37 uV | 93 / 129 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
+| clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.09 mV p | | | CI, `cmp_clean` |
+| clean preamplifier noise (stretch) | 100 uV | 79 / 55 uV | 68 / 37 uV | 93 / 129 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
 | SNDR loss, model | 1.5 dB | model not built yet | | | |
 | model agreement | 25% | model not built yet | | | |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
-| drawn core: DRC, LVS, each clean reservoir | 0, match, 88 to 115 pF | 0, match, 101.9 pF | 111.9 pF | 91.9 pF | CI, `signoff/nenreg_core.toml`, extracted |
+| drawn core: DRC, LVS, each clean reservoir | 0, match, 88 to 115 pF | 0, match, 101.9 pF | 111.8 pF | 91.9 pF | CI, `signoff/nenreg_core.toml`, extracted |
 
-The clean loops hold 0.46 mV at tt once the shorted start has passed. During the first 20
-cycles the pair moves by up to 3.5 mV, because the clean rails follow the dirty rails' packets
-until the shorts open. The whole-circuit runs at the other corners and in four of the five
-mismatch samples stopped with a time step too small, so those rows have no figure yet; sample
-5 shows what the StrongARM stand-ins' offset does, a mean 4.4 mV off and a clean rail still
-walking to its trip point. The stops fall at switching instants, where a regenerating loop can
-make one Newton attempt diverge. The kit's OSDI models do no voltage limiting, so the iterate
-turns into NaN, and ngspice retries every smaller step from that NaN instead of from the last
-accepted point. A pass-through of the OSDI libraries that restarts from the accepted point, outside the
-project, took the start-up run at tt to the end of its record, so those rows are pending as the
-tool's (doc/design_notes.rst).
-The clean comparators with their integrating preamplifier now meet every row of their bench at
-every corner, `cmp_clean_n`'s hysteresis included since its output latches take buffered set
-inputs. `cmp_clean_p` has little offset margin over 8 seeds and `cmp_clean_n` decides only
-0.1 ns ahead of the clean packet window at ss_cold, so they are not in the core yet. The whole-circuit rows run on the schematic core. The drawn core passes DRC and LVS
-in its own configuration (SIGNOFF PASS in CI), and `make extracted` runs the clean bench on it.
-On commit e7b7f8f that run gave a band of 0.74 mV, a mean error of -0.37 mV and 359.9 uW at tt,
-against 0.46 mV, +0.14 mV and 325.6 uW on the schematic core. The band is met on the extracted
-core since the VREFM decision cell's clock wiring was balanced (it gave 1.51 mV and -2.28 mV on
-commit 1aeec37); the drawn wiring's 34 uW are open (doc/design_notes.rst).
+The clean comparators with their integrating preamplifiers now decide both clean loops, in the
+schematic and in the drawn core, and every whole-circuit bench simulates the extracted core.
+The clean loops hold 0.75 mV at tt and 0.82 mV at ff_hot over 200 amplify phases, and start
+from ground in 43 to 55 cycles. The regulator draws 317.0 uW from VDD at tt, now that the MDAC
+buffers its own switch phases on VDDA. `make power` splits the VDD share by block (phase
+generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sources 15.0 uW, over
+16 cycles of a warm start) and gives the MDAC's switch drive on VDDA, 40.3 uW
+(doc/design_notes.rst). The mean clean error of a mismatch sample follows its comparators'
+offsets (+6.5 mV in sample 5) and does not gate.
+
+The clean run at ss_cold, three of the five clean mismatch samples and one of the eight dirty
+samples stopped with a time step too small, so those rows have no figure and stand in
+`signoff/pending` as the tool's. Over the 181 phases it recorded before its stop, the ss_cold
+run read 0.66 mV, which is only a diagnosis. The stops fall at switching instants, where a
+regenerating loop can make one Newton attempt diverge. The kit's OSDI models do no voltage
+limiting, so the iterate turns into NaN, and ngspice retries every smaller step from that NaN
+instead of from the last accepted point (doc/design_notes.rst). The Python model is to stand in
+for these rows once it is built.
+
+`make sine` (the clean bench on a full-scale sine at 127/256 of the clock) on commit 941d501,
+with the schematic core, stopped with a time step too small at 3.26 us, 158 of its amplify
+phases, so it has no figure. The clean bench at tt on the same commit stopped at 0.84 us.
 
 The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and
 every part of the specification not built yet.
 
-A cycle of the whole circuit costs 10.9 CPU-seconds at tt with eight runs side by side
-(`make profile` on commit 18da2f4, with nothing else on the machine), against 17.6 in the first
-cut and the 8 that the plan asks. The same profile on commit b6b8d45 gave 15.7 CPU-seconds for
-the same whole circuit, and what else ran on the machine then was not recorded. CI took 88 minutes
-(5,295 s) on 8 cores for commit 72ee8b3, 82 minutes (4,938 s) at the landing of commit b6b8d45,
-101 minutes for commit 1aeec37 with other simulations sharing the machine, and 80 minutes
-(4,780 s) for commit 7d6b1c8. None of these would fit in two hours on a 2-core machine, and they
-are this short only because most long runs stop early. With every record run to its end, CI
-would take longer by the cycles that the stopped runs now skip. A cycle takes 149 accepted and
-39 rejected time points and 5.5 Newton iterations a point.
+CI simulates about 3,200 whole-circuit cycles: the clean bench at three corners and five
+samples (268 cycles each), the dirty bench at three corners and eight samples (44), the start-up
+bench at three corners (151) and the dark start at ff_hot (151), less what the stopped runs
+skip. The clean run at tt took 71 minutes for its 268 cycles as one of eight runs side by side
+in CI, about 15 CPU-seconds a cycle on the extracted core, against 10.9 on the schematic core
+at commit 18da2f4 (`make profile`, which was not rerun) and the 8 that the plan asks. CI took
+106 minutes (6,364 s) on 8 cores for commit c407db0, against 80 minutes for commit 7d6b1c8. The
+start-up runs now finish, the clean bench settles for 60 cycles instead of 30, and the extracted
+core adds its wiring. A 2-core machine cannot run this CI in two hours.
 
 ## Blocks
 
