@@ -96,7 +96,8 @@ bench at three corners (151) and the dark start at ff_hot (151), less what the s
 skip. The clean run at tt took 71 minutes for its 268 cycles as one of eight runs side by side
 in CI, about 15 CPU-seconds a cycle on the extracted core, against 10.9 on the schematic core
 at commit 18da2f4 (`make profile`, which was not rerun) and the 8 that the plan asks. CI took
-106 minutes (6,364 s) on 8 cores for commit c407db0, against 80 minutes for commit 7d6b1c8. The
+106 minutes (6,364 s) on 8 cores for commit c407db0 and 95 minutes (5,713 s) for commit 1fc141b,
+which gave the same figures and stops, against 80 minutes for commit 7d6b1c8. The
 start-up runs now finish, the clean bench settles for 60 cycles instead of 30, and the extracted
 core adds its wiring. A 2-core machine cannot run this CI in two hours.
 
