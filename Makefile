@@ -11,7 +11,7 @@ CORE_CELLS = cells/nenreg_core.spice cells/cmp_clean_n.spice cells/cmp_clean_p.s
   cells/qsrc_bidir.spice cells/xover_bank.spice
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed profile power sine distclean
+.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed corners profile power sine distclean
 
 all: clean-bench
 
@@ -62,6 +62,23 @@ sine: deps $(VVP) core
 CROSSED = ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
 crossed: deps $(VVP)
 	$(SIGNOFF) sim benches/crossed.toml $(BENCH) --corner $(CROSSED) --out build/crossed/$(BENCH)
+
+# the long whole-circuit runs at reltol 1e-4, outside CI, five side by side (hours):
+# the clean bench at ss_cold and ff_hot and the start-up bench at every corner
+CORNERS_DIR = build/corners
+CORNER_RUNS = clean:ss_cold clean:ff_hot startup:tt startup:ss_cold startup:ff_hot
+corners: deps $(VVP) core
+	@mkdir -p $(CORNERS_DIR)
+	@for run in $(CORNER_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  $(SIGNOFF) sim benches/corners.toml $$bench --corner $$corner --samples 0 \
+	    --out $(CORNERS_DIR)/$$bench-$$corner > $(CORNERS_DIR)/$$bench-$$corner.log 2>&1 & \
+	done; wait
+	@for run in $(CORNER_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; log=$(CORNERS_DIR)/$$bench-$$corner.log; \
+	  echo "== $$bench at $$corner (reltol 1e-4)"; \
+	  grep -h " = \|[Tt]ime step too small\|[Ee]rror" $$log || echo "$$log holds no figure and no stop"; \
+	done
 
 # simulation cost: 22 cycles of the whole circuit at tt, eight runs side by side
 profile: $(VVP) core

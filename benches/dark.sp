@@ -22,7 +22,7 @@ VDEC0 dec0_s 0 0
 set num_threads=1
 set xtrtol=14
 save vdd pd phi2e vrefp_c vrefm_c
-tran 0.1n 3025n 0 1n uic
+tran 0.1n 2025n 0 1n uic
 wrdata dark.dat v(phi2e) v(vrefp_c) v(vrefm_c) v(pd) v(vdd)
 .endc
 .end

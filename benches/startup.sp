@@ -17,7 +17,7 @@ VDEC0 dec0_s 0 0
 set num_threads=1
 set xtrtol=14
 save vdd pd phi2e vrefp_c vrefm_c xdut.xcore.belowp xdut.xcore.abovep xdut.xcore.belowm xdut.xcore.abovem
-tran 0.1n 3025n 0 1n uic
+tran 0.1n 2225n 0 1n uic
 wrdata startup.dat v(phi2e) v(vrefp_c) v(vrefm_c) v(pd) v(vdd) v(xdut.xcore.belowp) v(xdut.xcore.abovep) v(xdut.xcore.belowm) v(xdut.xcore.abovem)
 .endc
 .end

@@ -47,7 +47,7 @@ change only documents and `signoff/pending`.
 | dirty VREFM mean error | +-20 mV | -3.0 mV | -2.3 mV | -3.4 mV | CI |
 | dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.145 us; the other seven give -2.2 to +10.5 mV (VREFP) and -8.5 to +5.3 mV (VREFM) | | | CI |
 | start-up to the clean band | 300 cycles | 55 cycles | 45 cycles | 43 cycles | CI |
-| dark start, VREFP_C and VREFM_C error after 150 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | CI |
+| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | CI |
 | regulator power, VDD | 350 uW at tt | 317.0 uW | | | CI |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
