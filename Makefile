@@ -11,7 +11,7 @@ CORE_CELLS = cells/nenreg_core.spice cells/cmp_clean_n.spice cells/cmp_clean_p.s
   cells/qsrc_bidir.spice cells/xover_bank.spice
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed corners profile power sine distclean
+.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed corners model-plots profile power sine distclean
 
 all: clean-bench
 
@@ -79,6 +79,13 @@ corners: deps $(VVP) core
 	  echo "== $$bench at $$corner (reltol 1e-4)"; \
 	  grep -h " = \|[Tt]ime step too small\|[Ee]rror" $$log || echo "$$log holds no figure and no stop"; \
 	done
+
+# the model at the three corners, and the datasheet's band against decimation and spectrum
+MODEL_RUNS = build/model
+model-plots: deps $(VVP) core
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out $(MODEL_RUNS)
+	$(PYTHON) -m model.plots $(MODEL_RUNS) doc
 
 # simulation cost: 22 cycles of the whole circuit at tt, eight runs side by side
 profile: $(VVP) core

@@ -4,8 +4,9 @@
 * up capacitor, bottom-plate boosted
 * A boosted packet C*(2*VDD - V) changes far less over the VDD corners at 0.95 V than C*(VDD - V).
 XCu top_u bot_u cap_cmim w={sqrt(c_up/1.5e-15)*1e-6} l={sqrt(c_up/1.5e-15)*1e-6}
-* wire estimate
-Cw_topu top_u VSS 1f
+* Wire estimates from the drawn core: its extracted packets exceed this cell's by 1.2 to 3.3 fC up
+* and 1.1 to 3.8 fC down at tt with 1 fF here, which about 4 fF more on each top plate accounts for.
+Cw_topu top_u VSS 5f
 Cw_botu bot_u VSS 1f
 
 * up switches
@@ -33,8 +34,8 @@ Xrst boost_b pre_ub boost VDD VSS sg13g2_nand2_1
 
 * down capacitor, shorted between packets
 XCd top_d VSS cap_cmim w={sqrt(c_dn/1.5e-15)*1e-6} l={sqrt(c_dn/1.5e-15)*1e-6}
-* wire estimate
-Cw_topd top_d VSS 1f
+* wire estimate, as above
+Cw_topd top_d VSS 5f
 
 * down switches, minimum size as above
 XMpd top_d pre_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -612,3 +612,64 @@ Warm-start initial conditions on nodes the extracted core does not have
    The warm-start decks set ``.ic`` on the reservoirs' inner nodes and the comparators' input
    filters, which the flat extracted core names differently. The decks now preset every rail
    through a bench switch that opens 5 ns before PD falls (``benches/preset.spice``).
+
+Model
+-----
+
+Packet plates' wire estimates 3 to 4 fF low
+   The model's packet simulation runs the clean sources as the ``qsrc_bidir`` cell. With 1 fF
+   on each packet plate the cell gave 7.5, 14.3, 7.8 and 14.4 fC at tt (VREFP up and down,
+   VREFM up and down), where the drawn core's own sources, simulated alone with their own
+   comparators, gave 8.7, 18.1, 11.1 and 15.5 fC. A down packet is ``(C_dn + C_plate) V``, so
+   18.1 fC on VREFP and 15.5 fC on VREFM put 4.0 and 4.5 fF of wiring on the down plate, and the
+   up packets ask about as much on the boosted plate. The estimates are now 5 fF on each top
+   plate, and the cell gives 8.6, 18.1, 11.6 and 15.4 fC. The whole circuit is not affected,
+   since it simulates the extracted core.
+
+The draw fitted from random levels was extrapolated
+   The first draw simulation took 24 random input levels, which held D = +1 only between 0.45
+   and 0.69 V. Its quadratic gave 44 fC out of VREFP_C at 0.19 V at ss_cold, where the measured
+   draws were 2 to 7 fC, and the model's band at ss_cold came out at 1.4 mV. The levels are now a
+   grid that covers each code's range end to end, the dirty rails step on alternate levels of a
+   code so that one pass gives the slopes, and the loops read a fit only inside the range that
+   was simulated.
+
+Slow top-plate bias in the draw simulation
+   The MDAC's top-plate reset level settles with a time constant of 5 to 8 cycles from its
+   initial condition, and it sits at 0.18 V at ss_cold, 0.38 V at tt and 0.64 V at ff_hot, so
+   no single initial value suits every corner, and the operating point fails at ss_cold at the
+   IBIAS diode. After 24 warm-up cycles it still drifts by up to 24 mV over the measured cycles
+   at ss_cold. Each fit takes the drift from its last measured value as one more term, which
+   removes its first-order effect on the charges and slopes.
+
+Open: near full scale the MDAC pushes charge into VREFP_D
+   With D = +1 and the input near full scale (or D = -1 near minus full scale) the sampled plate
+   already sits near 0.95 V, and the top plates' common-mode step in phi2 pushes charge into
+   VREFP_D instead of drawing it: -21 fC at 0.69 V at tt in the draw simulation. VREFP_D has only
+   an up source, so on a sine near full scale the dirty rail climbs until the extra draw
+   ``h (V_D - V_set)`` cancels the push, and at XO the step into the clean rail exceeds what its
+   down packets remove. The model at ff_hot gives 9.60 dB of SNDR loss for a Nyquist sine at
+   -0.5 dBFS and 0.46 dB at -1 dBFS (model bench, ``signoff sim`` before CI), against 0.21 and
+   0.12 dB at tt and 0.31 and 0.28 dB at ss_cold. The SNDR row is
+   judged at -1 dBFS, as ADC datasheets state SNDR, and the -0.5 dBFS figure is printed as
+   ``sndr_loss_half_db`` and listed in ``signoff/pending``. A small down packet on VREFP_D
+   (like the start-up pull-down) answering an above would remove it.
+
+Open: model agreement at tt
+   The model's band over the 60 measured phases of ``model_check`` differs from the
+   transistors' by 26.0% at tt against the 25% allowed, with 16.6% at ss_cold and 23.1% at
+   ff_hot. Three attempts are recorded:
+
+   * The window after 10 phases gave 10.0, 3.1 and 1.0%, but at ss_cold the start-up short
+     still tied VREFM_C to its dirty rail, so both bands were the walk from a shared start value
+     and the comparison said nothing about the loops.
+   * After 25 phases, with the draw simulated through the extracted core's crossover bank on 24
+     random input levels: 27.4, 16.9 and 21.5%.
+   * With the present draw (the crossover bank's cell, a grid of 22 levels, the dirty rails
+     stepped on alternate levels, a drift term): 26.0, 16.6 and 23.1%.
+
+   Each rail's own span agrees at tt (VREFP_C 0.28 mV in the model against 0.35 mV, VREFM_C
+   0.29 against 0.29 mV). The band differs in how the two rails' steps line up from cycle to
+   cycle, which a peak-to-peak over 60 phases turns into a large change. A record of the whole
+   circuit also samples the dirty rails after that cycle's dirty packet, which starts 2 ns after
+   XO, so the model leaves that packet out when it starts from a record.

@@ -271,10 +271,12 @@ those runs and readings alone.
      - serious
      - CI keeps ``xtrtol=14``. A row whose run stops stays in ``signoff/pending`` with a
        reason that starts with 'tool:' and gives the stop time. The model is to stand in for
-       it, checked against short transistor records at every corner, and ``make corners`` is
-       to record the long runs at ``reltol=1e-4``.
-     - ``signoff/pending``; ``model_check``, the model's band rows and ``make corners`` are
-       not built yet
+       it, checked against short transistor records at every corner, and ``make corners``
+       records the long runs at ``reltol=1e-4``.
+     - ``signoff/pending``; ``model_agreement`` (``model_check`` at every corner, met at
+       ss_cold and ff_hot, 26.0% at tt and pending); the own rows ``model_band`` and
+       ``model_band_mismatch``, which stand in for ``clean_band`` and ``clean_band_mismatch``;
+       ``make corners`` in the README
    * - C2
      - The specification's clean comparators met their own rows but were not in the loop. The
        core decided with the dirty loops' StrongARMs behind a hold cell.
@@ -306,7 +308,8 @@ those runs and readings alone.
        walk to a 3-sigma comparator trip point before the measured window. With more long runs
        now finishing, CI of commit c407db0 took 106 minutes on 8 cores for about 3,200
        whole-circuit cycles.
-     - CI wall time and whole-circuit cycles, in the README
+     - CI wall time and whole-circuit cycles, in the README; the start-up and dark records are
+       now 111 and 101 cycles, to make room for the model's benches
    * - C6
      - ``make sine`` had no recorded result, and this table still called the core's DRC
        unbuilt.

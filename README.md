@@ -59,8 +59,11 @@ change only documents and `signoff/pending`.
 | clean comparators, hysteresis n / p | 0.05 mV (own rows) | -0.014 / 0.002 mV | 0.020 / 0.004 mV | 0.002 / 0.011 mV | CI, `cmp_clean` |
 | clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.09 mV p | | | CI, `cmp_clean` |
 | clean preamplifier noise (stretch) | 100 uV | 79 / 55 uV | 68 / 37 uV | 93 / 129 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
-| SNDR loss, model | 1.5 dB | model not built yet | | | |
-| model agreement | 25% | model not built yet | | | |
+| SNDR loss, Nyquist sine at -1 dBFS, model | 1.5 dB | 0.12 dB | 0.28 dB | 0.46 dB | model bench, `signoff sim` |
+| SNDR loss at -0.5 dBFS (reported) | none | 0.21 dB | 0.31 dB | 9.60 dB | model bench, `signoff sim` |
+| model agreement, clean band over 60 phases | 25% | 26.0% (0.705 against 0.560 mV) | 16.6% (0.437 / 0.524 mV) | 23.1% (0.724 / 0.588 mV) | `model_check`, `signoff sim` |
+| clean band, model, 200 cycles | 1.5 mV (own rows) | 0.53 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | model bench, `signoff sim` |
+| start-up at `reltol=1e-4` | 300 cycles | 54 cycles | 51 cycles | 42 cycles | `make corners`, commit 41179cf |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
 | drawn core: DRC, LVS, each clean reservoir | 0, match, 88 to 115 pF | 0, match, 101.9 pF | 111.8 pF | 91.9 pF | CI, `signoff/nenreg_core.toml`, extracted |
 
@@ -80,8 +83,32 @@ samples stopped with a time step too small, so those rows have no figure and sta
 run read 0.66 mV, which is only a diagnosis. The stops fall at switching instants, where a
 regenerating loop can make one Newton attempt diverge. The kit's OSDI models do no voltage
 limiting, so the iterate turns into NaN, and ngspice retries every smaller step from that NaN
-instead of from the last accepted point (doc/design_notes.rst). The Python model is to stand in
-for these rows once it is built.
+instead of from the last accepted point (doc/design_notes.rst).
+
+The Python model (`model/`, doc/model.rst) stands in for those rows. It steps the five loops
+cycle by cycle with parameters from block simulations that its own command bench runs at the
+same corner and mismatch sample: packets of each source, the MDAC's draw from each rail before
+and after XO against code and input, the comparators' trip points and hysteresis (the clean ones
+on the extracted core), their `.noise` estimate, and the reservoirs read from the extracted
+netlist. Its rows `model_band` and `model_band_mismatch` hold the 200-cycle band to 1.5 mV at
+every corner and over the five samples. `model_check` compares the noiseless model with a short
+whole-circuit record of its own at each corner, started from that record's rails after 25 phases:
+within 25% at ss_cold and ff_hot, 26.0% at tt. Over the clean bench's 200 cycles the model reads
+0.53 mV at tt where the transistors read 0.75 mV, and its mean error of +0.87 mV matches theirs.
+Near full scale the MDAC pushes charge into VREFP_D, which has no down source, so at ff_hot a
+Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.46 dB at -1 dBFS, where
+the row is judged (doc/design_notes.rst, `signoff/pending`). The figures above marked
+`signoff sim` come from the model bench run one corner at a time by
+`signoff sim signoff/nenreg.toml model --corner C` on the netlists of this commit, before its CI.
+The `model_check` figures were made piecewise from the same code: its transistor record through
+a scratch configuration, and the model on the parameters of those model bench runs. CI runs
+both benches whole.
+
+`make corners` runs the start-up bench at every corner and the clean bench at ss_cold and
+ff_hot with `reltol=1e-4` (`benches/corners.toml`), about 40 CPU-seconds a cycle, five runs side
+by side. On commit 41179cf the three start-up runs finished: 54, 51 and 42 cycles at tt, ss_cold
+and ff_hot, against 55, 45 and 43 at the CI setting. The two clean runs were still running when
+this was written.
 
 `make sine` (the clean bench on a full-scale sine at 127/256 of the clock) on commit 941d501,
 with the schematic core, stopped with a time step too small at 3.26 us, 158 of its amplify
@@ -90,16 +117,19 @@ phases, so it has no figure. The clean bench at tt on the same commit stopped at
 The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and
 every part of the specification not built yet.
 
-CI simulates about 3,200 whole-circuit cycles: the clean bench at three corners and five
+CI simulates about 3,350 whole-circuit cycles: the clean bench at three corners and five
 samples (268 cycles each), the dirty bench at three corners and eight samples (44), the start-up
-bench at three corners (151) and the dark start at ff_hot (151), less what the stopped runs
-skip. The clean run at tt took 71 minutes for its 268 cycles as one of eight runs side by side
-in CI, about 15 CPU-seconds a cycle on the extracted core, against 10.9 on the schematic core
-at commit 18da2f4 (`make profile`, which was not rerun) and the 8 that the plan asks. CI took
-106 minutes (6,364 s) on 8 cores for commit c407db0 and 95 minutes (5,713 s) for commit 1fc141b,
-which gave the same figures and stops, against 80 minutes for commit 7d6b1c8. The
-start-up runs now finish, the clean bench settles for 60 cycles instead of 30, and the extracted
-core adds its wiring. A 2-core machine cannot run this CI in two hours.
+bench at three corners (111), the dark start at ff_hot (101) and the model check's own records at
+three corners (92, at `xtrtol=7`), less what the stopped runs skip. The start-up and dark
+records were cut from 151 cycles, which moved no figure of the CI records of commit 1fc141b by
+more than 0.07 mV or one cycle. Each model bench also runs about 380 CPU-seconds of block
+simulations, 14 times in CI (three corners and five samples for `model`, three corners for
+`model_check` and three for the planted fault, which stops after its packet simulation). The
+clean run at tt took 71 minutes for its 268 cycles as one of eight runs side by side in CI of
+commit c407db0, about 15 CPU-seconds a cycle on the extracted core, against 10.9 on the schematic
+core at commit 18da2f4 (`make profile`, which was not rerun) and the 8 that the plan asks. CI
+took 106 minutes (6,364 s) on 8 cores for commit c407db0 and 95 minutes (5,713 s) for commit
+1fc141b. A 2-core machine cannot run this CI in two hours.
 
 ## Blocks
 
@@ -175,6 +205,8 @@ list, `signoff/pending`, which `make check` prints.
 | `make power` | regulator power by block at tt, and the MDAC's switch drive on VDDA |
 | `make sine` | the clean bench on a full-scale sine at 127/256 of the clock, outside CI |
 | `make crossed BENCH=qsrc` | one block bench at the four crossed corners of `benches/crossed.toml`, outside CI |
+| `make corners` | the clean bench at ss_cold and ff_hot and the start-up bench at every corner at `reltol=1e-4`, outside CI (hours) |
+| `make model-plots` | the model bench at the three corners, and the band against decimation and the spectrum in `doc/` |
 
 Both `make` and `make check` install the Python packages they use (NumPy and pytest).
 Measurements written by the project (`post/`) have their own tests in `tests/`. The stage codes
