@@ -113,4 +113,8 @@ spread of 4.0 fC at tt instead of 8.6 fC), the loops refuse the source, and ``sn
 value at any corner.
 
 ``make model-plots`` runs the model bench at the three corners and draws
-``doc/model_band_decimation.png`` and ``doc/model_spectrum.png`` from it.
+``doc/model_band_decimation.png`` and ``doc/model_spectrum.png`` from it with
+``model/plots.py``. The committed plots were drawn by ``model/plots.py`` from the model run on
+the block parameters of the model bench runs of commit faaeb8e (``signoff sim`` at each
+corner). With decimation N the noiseless band grows roughly as 0.3 mV times N, to 4.5 to 4.8 mV
+at N = 16, as a decision repeated N times lets each rail walk N packets past its trip point.

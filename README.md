@@ -63,6 +63,7 @@ change only documents and `signoff/pending`.
 | SNDR loss at -0.5 dBFS (reported) | none | 0.21 dB | 0.31 dB | 9.60 dB | model bench, `signoff sim` |
 | model agreement, clean band over 60 phases | 25% | 26.0% (0.705 against 0.560 mV) | 16.6% (0.437 / 0.524 mV) | 23.1% (0.724 / 0.588 mV) | `model_check`, `signoff sim` |
 | clean band, model, 200 cycles | 1.5 mV (own rows) | 0.53 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | model bench, `signoff sim` |
+| clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | 0.51 to 0.55 mV (mean errors +0.2 to +5.6 mV) | | | model bench, `signoff sim --samples 5` |
 | start-up at `reltol=1e-4` | 300 cycles | 54 cycles | 51 cycles | 42 cycles | `make corners`, commit 41179cf |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
 | drawn core: DRC, LVS, each clean reservoir | 0, match, 88 to 115 pF | 0, match, 101.9 pF | 111.8 pF | 91.9 pF | CI, `signoff/nenreg_core.toml`, extracted |
