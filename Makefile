@@ -77,7 +77,7 @@ corners: deps $(VVP) core
 	@for run in $(CORNER_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; log=$(CORNERS_DIR)/$$bench-$$corner.log; \
 	  echo "== $$bench at $$corner (reltol 1e-4)"; \
-	  grep -h " = \|[Tt]ime step too small\|[Ee]rror" $$log || echo "$$log holds no figure and no stop"; \
+	  grep -h "^$$bench $$corner: \|^row \|[Tt]ime step too small" $$log || echo "$$log holds no figure and no stop"; \
 	done
 
 # the model at the three corners, and the datasheet's band against decimation and spectrum

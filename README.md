@@ -65,6 +65,7 @@ change only documents and `signoff/pending`.
 | clean band, model, 200 cycles | 1.5 mV (own rows) | 0.53 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | model bench, `signoff sim` |
 | clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | 0.51 to 0.55 mV (mean errors +0.2 to +5.6 mV) | | | model bench, `signoff sim --samples 5` |
 | start-up at `reltol=1e-4` | 300 cycles | 54 cycles | 51 cycles | 42 cycles | `make corners`, commit 41179cf |
+| clean band at `reltol=1e-4` | 1.5 mV | | 0.61 mV (mean +2.31 mV, 242.1 uW) | 0.67 mV (mean +0.44 mV, 438.1 uW) | `make corners`, commit 41179cf |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
 | drawn core: DRC, LVS, each clean reservoir | 0, match, 88 to 115 pF | 0, match, 101.9 pF | 111.8 pF | 91.9 pF | CI, `signoff/nenreg_core.toml`, extracted |
 
@@ -107,9 +108,12 @@ both benches whole.
 
 `make corners` runs the start-up bench at every corner and the clean bench at ss_cold and
 ff_hot with `reltol=1e-4` (`benches/corners.toml`), about 40 CPU-seconds a cycle, five runs side
-by side. On commit 41179cf the three start-up runs finished: 54, 51 and 42 cycles at tt, ss_cold
-and ff_hot, against 55, 45 and 43 at the CI setting. The two clean runs were still running when
-this was written.
+by side. On commit 41179cf every run finished. The start-up bench took 54, 51 and 42 cycles at
+tt, ss_cold and ff_hot, against 55, 45 and 43 at the CI setting, and the clean bench held
+0.61 mV at ss_cold and 0.67 mV at ff_hot over its 200 phases, where CI's runs stop at ss_cold
+and read 0.82 mV at ff_hot. The start-up runs took about 75 minutes and the clean runs 155 and
+165 minutes, with other work on the machine. Their figures are the transistors' own at
+these two corners, outside CI, and the model's band rows stand in for them in CI.
 
 `make sine` (the clean bench on a full-scale sine at 127/256 of the clock) on commit 941d501,
 with the schematic core, stopped with a time step too small at 3.26 us, 158 of its amplify
