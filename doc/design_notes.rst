@@ -673,3 +673,23 @@ Open: model agreement at tt
    cycle, which a peak-to-peak over 60 phases turns into a large change. A record of the whole
    circuit also samples the dirty rails after that cycle's dirty packet, which starts 2 ns after
    XO, so the model leaves that packet out when it starts from a record.
+
+The planted packet-unit slip moves no figure of the model
+   The plan's model fault writes the clean VREFP up capacitor of ``qsrc_bidir`` as 4.5 pF
+   instead of 4.5 fF. The capacitor charges through the 50 kohm bottom-plate lift, a time
+   constant of about 11 cycles, so its packet is not one charge but a slow walk: 22, 26, 30,
+   33, 36 and 39 fC over the six packets of the model's packet simulation at tt, and 109 fC
+   after 40 cycles in a longer run of the patched cell (scratch deck, tt). The loops refuse a
+   source whose packets at one level differ by more than 10%, so the model bench stops with no
+   ``sndr_loss``, which signoff counts as a crash and not as a catch (CI of commit 046bce1
+   failed on it). Modelled with its settled packet the slip would not be caught either: the
+   model's loops on the tt block parameters with a 110 fC up packet in place of 8.6 fC give
+   1.42 dB of SNDR loss and a 1.44 mV band, inside both limits, because the down packets and
+   the 100 pF reservoir hold the rail (scratch arithmetic at tt only). The slip stays a
+   ``[[fault]]`` and a listed miss in ``signoff/pending``. The model's fault on ``sndr_loss`` is
+   now ``tests/faults/dirty_reservoir.patch``: the VREFP_D reservoir drawn for 0.3 pF instead of
+   30 pF, which the model reads from the top level's netlist. It gives 34.6 dB of SNDR loss and
+   an 8.55 mV band at tt, 50.1 dB at ss_cold and 40.8 dB at ff_hot (``signoff sim`` of the model
+   bench on a patched copy). A tenfold slip
+   on the same reservoir gives only 0.21 dB (the loops on the tt block parameters), so the loop
+   tolerates a wide range of dirty reservoirs.

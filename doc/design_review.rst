@@ -56,14 +56,20 @@ First review
      - A tenfold slip on the VREFM packet moves the SNDR by only about 0.8 dB, under the
        1.5 dB limit.
      - serious
-     - The model's planted fault is a unit slip on the clean VREFP up capacitor.
-     - model fault on ``sndr_loss``; not built yet
+     - The model's planted fault is a unit slip on the clean VREFP up capacitor. Built, that
+       slip proved uncatchable too: with its settled packet of about 110 fC the loops give
+       1.42 dB at tt, and the model refuses its slowly charging source, which is no catch. The
+       model fault is now the VREFP_D reservoir drawn for 0.3 pF, 34.6 dB at tt.
+     - ``[[fault]]`` ``tests/faults/dirty_reservoir.patch`` on ``sndr_loss``;
+       ``tests/faults/packet_unit.patch`` kept as a listed miss in ``signoff/pending``
+       (doc/design_notes.rst)
    * - R6
      - A model with comparator noise against a noiseless transistor transient disagrees by 40
        to 55% on the band.
      - serious
      - The model runs noiseless for the agreement row. Noise enters the SNDR figure only.
-     - ``model_check``; not built yet
+     - ``model_check`` at every corner, row ``model_agreement`` (26.0% at tt against 25%,
+       listed in ``signoff/pending``; 16.6% at ss_cold and 23.1% at ff_hot)
    * - R7
      - Every release of PD ran the chargers, even with the reservoirs at their setpoints, and
        left the clean rail 3.5 mV high.

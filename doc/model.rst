@@ -106,11 +106,24 @@ The rows ``model_band`` (every corner) and ``model_band_mismatch`` (five fixed-s
 tt) hold ``model.band_mv`` to 1.5 mV. They stand in for ``clean_band`` and
 ``clean_band_mismatch`` while those whole-circuit runs stop in the simulator.
 
-The planted fault ``tests/faults/packet_unit.patch`` writes the clean VREFP up capacitor of
-``qsrc_bidir`` as 4.5p. The 4.5 pF capacitor cannot charge through the minimum switches within a
-cycle, so the packet simulation sees packets that grow from one to the next (31.2 fC with a
-spread of 4.0 fC at tt instead of 8.6 fC), the loops refuse the source, and ``sndr_loss`` has no
-value at any corner.
+The model's planted fault, ``tests/faults/dirty_reservoir.patch``, draws the VREFP_D reservoir
+for 0.3 pF instead of 30 pF in ``cells/nenreg.spice``. The model reads the reservoir from that
+netlist, and the dirty rail's swing reaches the clean references through the step at XO: at tt
+``sndr_loss`` reads 34.6 dB and ``band_mv`` 8.55 mV (``signoff sim`` of the model bench on a
+patched copy), 50.1 dB and 186.9 mV at ss_cold and 40.8 dB and 35.8 mV at ff_hot. A tenfold slip
+on the same reservoir gives only 0.21 dB at tt (the loops on the tt block parameters), so the
+fault is the hundredfold slip of a side worked out in the wrong unit.
+
+The plan's fault, ``tests/faults/packet_unit.patch``, writes the clean VREFP up capacitor of
+``qsrc_bidir`` as 4.5p. It is kept as a ``[[fault]]`` and listed in ``signoff/pending`` as a
+miss: the 4.5 pF capacitor charges through the 50 kohm bottom-plate lift over many cycles, so
+the packet simulation sees packets that grow from 22 to 39 fC over its six at tt, and the loops
+refuse the source, which signoff counts as a crash, not a catch. With its settled packet, about
+110 fC, the loops at tt give 1.42 dB, inside the limit (doc/design_notes.rst).
+
+The block simulations after the packets (draw, comparators, noise) run side by side, one
+ngspice thread each, so a model bench takes about five minutes on idle cores instead of about
+eight; the CPU seconds of each block are printed as ``cpu_NAME_s``.
 
 ``make model-plots`` runs the model bench at the three corners and draws
 ``doc/model_band_decimation.png`` and ``doc/model_spectrum.png`` from it with

@@ -7,7 +7,7 @@ check: the same block simulations, a short transistor record of the whole circui
 noiseless model run from that record's state over the same cycles and codes.
 """
 import json
-import resource
+import os
 import sys
 from pathlib import Path
 
@@ -43,25 +43,43 @@ CHECK_MEASURED = 60
 BLOCKS = ("reservoirs", "packets", "draw", "comparators", "noise")
 
 
-def children_cpu_s():
-    """CPU seconds of the finished simulator runs of this process."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
+# The block simulations after the packets run side by side, one ngspice thread each.
+SIDE_BY_SIDE = 3
+
+
+def measure_block(env, name):
+    """One block's parameters, its ngspice runs counted under its name."""
+    from model import spice
+    spice.charge_to(name)
+    module = __import__(f"model.{name}", fromlist=["measure"])
+    return module.measure(env)
 
 
 def block_parameters(env, blocks=BLOCKS):
-    """Runs each block simulation once and gathers its parameters."""
+    """Runs each block simulation once and gathers its parameters.
+
+    The reservoirs and packets come first: a source that the loops would refuse stops the run
+    before the longer blocks. The rest run side by side.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+    from model import spice
     parameters = {}
-    for name in blocks:
-        module = __import__(f"model.{name}", fromlist=["measure"])
-        began = children_cpu_s()
-        parameters[name] = module.measure(env)
-        parameters.setdefault("cpu_s", {})[name] = children_cpu_s() - began
+    first = [name for name in blocks if name in ("reservoirs", "packets")]
+    for name in first:
+        parameters[name] = measure_block(env, name)
         if name == "packets":
-            # a source the loops would refuse stops the run before the longer blocks
             for table in parameters[name].values():
                 if isinstance(table, dict):
                     loops.Packet(table)
+    rest = [name for name in blocks if name not in first]
+    if rest:
+        workers = max(1, min(SIDE_BY_SIDE, len(rest), os.cpu_count() or 1))
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            running = {name: pool.submit(measure_block, env, name) for name in rest}
+            for name in rest:
+                parameters[name] = running[name].result()
+    used = spice.cpu_seconds()
+    parameters["cpu_s"] = {name: used.get(name, 0.0) for name in blocks}
     return parameters
 
 

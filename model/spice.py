@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,6 +14,28 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 class BlockError(RuntimeError):
     """A block simulation that did not run or gave nothing to read."""
+
+
+# CPU seconds of the finished ngspice runs, by the block that the calling thread works for
+_CPU_S = {}
+_CPU_LOCK = threading.Lock()
+_WORKING_FOR = threading.local()
+
+
+def charge_to(block):
+    """Counts the ngspice runs of this thread under block from now on."""
+    _WORKING_FOR.block = block
+
+
+def cpu_seconds():
+    with _CPU_LOCK:
+        return dict(_CPU_S)
+
+
+def _count(usage):
+    block = getattr(_WORKING_FOR, "block", "other")
+    with _CPU_LOCK:
+        _CPU_S[block] = _CPU_S.get(block, 0.0) + usage.ru_utime + usage.ru_stime
 
 
 def environment():
@@ -41,7 +64,15 @@ def spiceinit(folder):
         if not (osdi / name).is_file():
             raise BlockError(f"{osdi / name} is missing")
         lines.append(f"osdi {osdi / name}")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # Block simulations run side by side in one folder, so the file is replaced whole and only
+    # when it changes: an ngspice starting meanwhile never reads it half written.
+    text = "\n".join(lines) + "\n"
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    part = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    part.write_text(text)
+    os.replace(part, path)
 
 
 def run_deck(env, name, title, body, includes=()):
@@ -66,8 +97,11 @@ def run_deck(env, name, title, body, includes=()):
     deck.write_text("\n".join(lines))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, waited, usage = os.wait4(process.pid, 0)
+        status = process.returncode = os.waitstatus_to_exitcode(waited)
+    _count(usage)
     text = log.read_text(errors="replace")
     lowered = text.lower()
     for stop in STOPS:

@@ -1,7 +1,9 @@
+import os
+
 import numpy as np
 import pytest
 
-from model import bench, loops
+from model import bench, loops, spice
 from model.spice import BlockError, environment, figures, read_wrdata
 from tests.test_model_loops import parameters
 
@@ -100,3 +102,77 @@ def test_spice_readers_fail_on_garbled_input(tmp_path, monkeypatch):
         monkeypatch.delenv("SIGNOFF_" + name, raising=False)
     with pytest.raises(BlockError):
         environment()
+
+
+def fake_blocks(monkeypatch, results, ran):
+    def measure_block(env, name):
+        ran.append(name)
+        if isinstance(results[name], Exception):
+            raise results[name]
+        return results[name]
+    monkeypatch.setattr(bench, "measure_block", measure_block)
+
+
+def test_blocks_run_packets_first_and_the_rest_all(monkeypatch):
+    good = parameters()["packets"]["clean_p_up"]
+    results = {"reservoirs": {"c": 1}, "packets": {"clean_p_up": good}, "draw": {"d": 2},
+               "comparators": {"o": 3}, "noise": {"n": 4}}
+    ran = []
+    fake_blocks(monkeypatch, results, ran)
+    got = bench.block_parameters({})
+    assert ran[:2] == ["reservoirs", "packets"]
+    assert sorted(ran[2:]) == ["comparators", "draw", "noise"]
+    for name, value in results.items():
+        assert got[name] == value
+    assert set(got["cpu_s"]) == set(bench.BLOCKS)
+
+
+def test_a_refused_source_stops_before_the_long_blocks(monkeypatch):
+    spread = {"v": [0.95], "q": [24e-15], "spread": [4e-15]}
+    results = {"reservoirs": {}, "packets": {"clean_p_up": spread}, "draw": {}, "comparators": {},
+               "noise": {}}
+    ran = []
+    fake_blocks(monkeypatch, results, ran)
+    with pytest.raises(loops.ModelError, match="not a repeatable packet source"):
+        bench.block_parameters({})
+    assert ran == ["reservoirs", "packets"]
+
+
+def test_a_failed_block_side_by_side_fails_the_run(monkeypatch):
+    results = {"reservoirs": {}, "packets": {}, "draw": BlockError("draw stopped"),
+               "comparators": {}, "noise": {}}
+    fake_blocks(monkeypatch, results, [])
+    with pytest.raises(BlockError, match="draw stopped"):
+        bench.block_parameters({})
+
+
+def fake_ngspice(tmp_path, monkeypatch, status):
+    """An ngspice on PATH that spends a little CPU and exits with status."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 100000 ]; do i=$((i+1)); done\n"
+                      f"exit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    (tmp_path / "h.spice").write_text("* header\n")
+    return {"dir": tmp_path, "header": tmp_path / "h.spice", "netlist": tmp_path / "h.spice"}
+
+
+def test_run_deck_counts_cpu_under_its_block(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path, monkeypatch, 0)
+    before = spice.cpu_seconds().get("test_block", 0.0)
+    spice.charge_to("test_block")
+    try:
+        spice.run_deck(env, "one", "title", ".control\n.endc")
+    finally:
+        spice.charge_to("other")
+    assert spice.cpu_seconds()["test_block"] - before > 0.01
+    init = (tmp_path / "model" / ".spiceinit").read_text()
+    assert init.startswith("set num_threads=1") and "psp103.osdi" in init
+
+
+def test_run_deck_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path, monkeypatch, 3)
+    with pytest.raises(BlockError, match="exited with 3"):
+        spice.run_deck(env, "one", "title", ".control\n.endc")

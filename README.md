@@ -127,14 +127,17 @@ samples (268 cycles each), the dirty bench at three corners and eight samples (4
 bench at three corners (111), the dark start at ff_hot (101) and the model check's own records at
 three corners (92, at `xtrtol=7`), less what the stopped runs skip. The start-up and dark
 records were cut from 151 cycles, which moved no figure of the CI records of commit 1fc141b by
-more than 0.07 mV or one cycle. Each model bench also runs about 380 CPU-seconds of block
-simulations, 14 times in CI (three corners and five samples for `model`, three corners for
-`model_check` and three for the planted fault, which stops after its packet simulation). The
+more than 0.07 mV or one cycle. Each model bench also runs about 530 CPU-seconds of block
+simulations (at tt: packets 61, then draw 245, comparators 215 and noise 7 side by side, one
+ngspice thread each), 17 times in CI: three corners and five samples for `model`, three corners
+for `model_check`, and three for each of the two planted faults on `sndr_loss`, of which
+`packet_unit` stops after its packet simulation. The
 clean run at tt took 71 minutes for its 268 cycles as one of eight runs side by side in CI of
 commit c407db0, about 15 CPU-seconds a cycle on the extracted core, against 10.9 on the schematic
 core at commit 18da2f4 (`make profile`, which was not rerun) and the 8 that the plan asks. CI
-took 106 minutes (6,364 s) on 8 cores for commit c407db0 and 95 minutes (5,713 s) for commit
-1fc141b. A 2-core machine cannot run this CI in two hours.
+took 106 minutes (6,364 s) on 8 cores for commit c407db0, 95 minutes (5,713 s) for commit
+1fc141b and 106 minutes (6,366 s) for commit 046bce1, the first with the model, which failed on
+its planted fault (doc/design_notes.rst). A 2-core machine cannot run this CI in two hours.
 
 ## Blocks
 
