@@ -14,10 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from model import loops, pipeline
-from model.spice import ROOT, BlockError, environment, read_wrdata, run_deck
-
-sys.path.insert(0, str(ROOT / "tests" / "cases"))
-import gen_codes  # noqa: E402
+from model.spice import ROOT, BlockError, environment, gen_codes, read_wrdata, run_deck
 
 # The clean bench's first PHI2E falls in cycle 5 (121 ns); its band covers 200 phases after 60.
 FIRST_PHASE_CYCLE = 5

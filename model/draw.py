@@ -1,20 +1,7 @@
 """Charge that the MDAC draws from each reference rail a cycle, by stage code and input level."""
-import importlib.util
-
 import numpy as np
 
-from model.spice import ROOT, BlockError, read_wrdata, run_deck
-
-
-def _load_gen_codes():
-    path = ROOT / "tests" / "cases" / "gen_codes.py"
-    spec = importlib.util.spec_from_file_location("gen_codes", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-gen_codes = _load_gen_codes()
+from model.spice import BlockError, gen_codes, read_wrdata, run_deck
 
 PERIOD = gen_codes.PERIOD_NS * 1e-9
 CLOCK_EDGE = 1e-9  # where the testbench harness's CLK first rises; every cycle starts here

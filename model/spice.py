@@ -1,4 +1,5 @@
 """Block simulations for the model: decks written here, run by ngspice on the sign-off netlists."""
+import importlib.util
 import os
 import re
 import subprocess
@@ -10,6 +11,18 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STOPS = ("timestep too small", "time step too small", "simulation(s) aborted", "doanalyses:")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def _load_gen_codes():
+    """tests/cases/gen_codes.py, which writes the clean bench's codes: the model reads the same ones."""
+    path = ROOT / "tests" / "cases" / "gen_codes.py"
+    spec = importlib.util.spec_from_file_location("gen_codes", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+gen_codes = _load_gen_codes()
 
 
 class BlockError(RuntimeError):
