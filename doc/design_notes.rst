@@ -674,6 +674,14 @@ Open: model agreement at tt
    circuit also samples the dirty rails after that cycle's dirty packet, which starts 2 ns after
    XO, so the model leaves that packet out when it starts from a record.
 
+   The record's own setting moves the figure as much as the row allows. The same record at the
+   clean bench's ``xtrtol=14``, tried to cut its cost by about a third, gives the transistors
+   0.687 mV at tt against 0.560 mV at ``xtrtol=7``, and the model, started from that record's
+   rails, 0.476 mV against 0.705 mV: 30.8% at tt, 14.6% at ss_cold and 19.9% at ff_hot
+   (``signoff sim`` of ``model_check`` on the three corners). The peak-to-peak of 60 phases of
+   a limit cycle depends on where the cycle happens to stand, and a small change of the
+   integration moves both the record and the model's start. The check keeps ``xtrtol=7``.
+
 The planted packet-unit slip moves no figure of the model
    The plan's model fault writes the clean VREFP up capacitor of ``qsrc_bidir`` as 4.5 pF
    instead of 4.5 fF. The capacitor charges through the 50 kohm bottom-plate lift, a time

@@ -126,9 +126,10 @@ the packet simulation sees packets that grow from 22 to 39 fC over its six at tt
 refuse the source, which signoff counts as a crash, not a catch. With its settled packet, about
 110 fC, the loops at tt give 1.42 dB, inside the limit (doc/design_notes.rst).
 
-The block simulations after the packets (draw, comparators, noise) run side by side, one
-ngspice thread each, so a model bench takes about five minutes on idle cores instead of about
-eight; the CPU seconds of each block are printed as ``cpu_NAME_s``.
+The block simulations run side by side, up to three at a time with the packets first in line,
+one ngspice thread each, so a model bench takes about four to five minutes on idle cores instead
+of about eight. The first block that fails, or a packet source that the loops refuse, ends the
+others at once. The CPU seconds of each block are printed as ``cpu_NAME_s``.
 
 ``make model-plots`` runs the model bench at the three corners and draws
 ``doc/model_band_decimation.png`` and ``doc/model_spectrum.png`` from it with

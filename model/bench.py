@@ -40,7 +40,7 @@ CHECK_MEASURED = 60
 BLOCKS = ("reservoirs", "packets", "draw", "comparators", "noise")
 
 
-# The block simulations after the packets run side by side, one ngspice thread each.
+# The block simulations run side by side, one ngspice thread each.
 SIDE_BY_SIDE = 3
 
 
@@ -52,29 +52,45 @@ def measure_block(env, name):
     return module.measure(env)
 
 
+def check_packets(result):
+    """The loops refuse a packet source that does not repeat; find out before the loops run."""
+    for table in result.values():
+        if isinstance(table, dict):
+            loops.Packet(table)
+    return result
+
+
 def block_parameters(env, blocks=BLOCKS):
     """Runs each block simulation once and gathers its parameters.
 
-    The reservoirs and packets come first: a source that the loops would refuse stops the run
-    before the longer blocks. The rest run side by side.
+    The reservoirs are read first. The simulations then run side by side, the packets first in
+    line, and the first block that fails, or a packet source that the loops would refuse, stops
+    the others at once.
     """
-    from concurrent.futures import ThreadPoolExecutor
+    from concurrent.futures import ThreadPoolExecutor, as_completed
     from model import spice
+    spice.resume()
     parameters = {}
-    first = [name for name in blocks if name in ("reservoirs", "packets")]
-    for name in first:
-        parameters[name] = measure_block(env, name)
-        if name == "packets":
-            for table in parameters[name].values():
-                if isinstance(table, dict):
-                    loops.Packet(table)
-    rest = [name for name in blocks if name not in first]
-    if rest:
-        workers = max(1, min(SIDE_BY_SIDE, len(rest), os.cpu_count() or 1))
-        with ThreadPoolExecutor(max_workers=workers) as pool:
-            running = {name: pool.submit(measure_block, env, name) for name in rest}
-            for name in rest:
-                parameters[name] = running[name].result()
+    if "reservoirs" in blocks:
+        parameters["reservoirs"] = measure_block(env, "reservoirs")
+    rest = [name for name in blocks if name != "reservoirs"]
+    rest.sort(key=lambda name: name != "packets")
+    failure = None
+    workers = max(1, min(SIDE_BY_SIDE, len(rest) or 1, os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        running = {pool.submit(measure_block, env, name): name for name in rest}
+        for done in as_completed(running):
+            name = running[done]
+            try:
+                parameters[name] = done.result()
+                if name == "packets":
+                    check_packets(parameters[name])
+            except (BlockError, loops.ModelError) as error:
+                if failure is None:
+                    failure = error
+                    spice.stop_all()
+    if failure is not None:
+        raise failure
     used = spice.cpu_seconds()
     parameters["cpu_s"] = {name: used.get(name, 0.0) for name in blocks}
     return parameters

@@ -45,6 +45,28 @@ def cpu_seconds():
         return dict(_CPU_S)
 
 
+# ngspice runs of this process, so that a failed block can stop the others at once
+_RUNNING = set()
+_STOPPED = threading.Event()
+
+
+def stop_all():
+    """Ends every ngspice run of this process, and refuses new ones until resume()."""
+    _STOPPED.set()
+    with _CPU_LOCK:
+        running = list(_RUNNING)
+    for process in running:
+        process.terminate()
+
+
+def resume():
+    _STOPPED.clear()
+
+
+def stopped():
+    return _STOPPED.is_set()
+
+
 def _count(usage):
     block = getattr(_WORKING_FOR, "block", "other")
     with _CPU_LOCK:
@@ -109,12 +131,22 @@ def run_deck(env, name, title, body, includes=()):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
     log = folder / f"{name}.log"
+    if _STOPPED.is_set():
+        raise BlockError(f"{deck}: not run, another block simulation failed")
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                    stderr=subprocess.STDOUT)
+        with _CPU_LOCK:
+            _RUNNING.add(process)
+        if _STOPPED.is_set():
+            process.terminate()
         _, waited, usage = os.wait4(process.pid, 0)
         status = process.returncode = os.waitstatus_to_exitcode(waited)
+        with _CPU_LOCK:
+            _RUNNING.discard(process)
     _count(usage)
+    if _STOPPED.is_set():
+        raise BlockError(f"{deck}: stopped, another block simulation failed")
     text = log.read_text(errors="replace")
     lowered = text.lower()
     for stop in STOPS:

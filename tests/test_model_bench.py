@@ -1,4 +1,5 @@
 import os
+import time
 
 import numpy as np
 import pytest
@@ -104,46 +105,63 @@ def test_spice_readers_fail_on_garbled_input(tmp_path, monkeypatch):
         environment()
 
 
-def fake_blocks(monkeypatch, results, ran):
+def fake_blocks(monkeypatch, results, ran, waits=()):
+    """Blocks that return results[name] or raise it; those in waits run until stopped."""
     def measure_block(env, name):
         ran.append(name)
+        if name in waits:
+            for _ in range(500):
+                if spice.stopped():
+                    raise BlockError(f"{name} stopped")
+                time.sleep(0.01)
+            raise AssertionError(f"{name} was never stopped")
         if isinstance(results[name], Exception):
             raise results[name]
         return results[name]
     monkeypatch.setattr(bench, "measure_block", measure_block)
 
 
-def test_blocks_run_packets_first_and_the_rest_all(monkeypatch):
+def test_blocks_run_reservoirs_first_and_the_rest_all(monkeypatch):
     good = parameters()["packets"]["clean_p_up"]
     results = {"reservoirs": {"c": 1}, "packets": {"clean_p_up": good}, "draw": {"d": 2},
                "comparators": {"o": 3}, "noise": {"n": 4}}
     ran = []
     fake_blocks(monkeypatch, results, ran)
     got = bench.block_parameters({})
-    assert ran[:2] == ["reservoirs", "packets"]
-    assert sorted(ran[2:]) == ["comparators", "draw", "noise"]
+    assert ran[0] == "reservoirs"
+    assert sorted(ran[1:]) == ["comparators", "draw", "noise", "packets"]
     for name, value in results.items():
         assert got[name] == value
     assert set(got["cpu_s"]) == set(bench.BLOCKS)
 
 
-def test_a_refused_source_stops_before_the_long_blocks(monkeypatch):
+def test_a_refused_source_stops_the_long_blocks(monkeypatch):
     spread = {"v": [0.95], "q": [24e-15], "spread": [4e-15]}
     results = {"reservoirs": {}, "packets": {"clean_p_up": spread}, "draw": {}, "comparators": {},
                "noise": {}}
-    ran = []
-    fake_blocks(monkeypatch, results, ran)
-    with pytest.raises(loops.ModelError, match="not a repeatable packet source"):
-        bench.block_parameters({})
-    assert ran == ["reservoirs", "packets"]
+    fake_blocks(monkeypatch, results, [], waits=("draw", "comparators"))
+    try:
+        with pytest.raises(loops.ModelError, match="not a repeatable packet source"):
+            bench.block_parameters({})
+    finally:
+        spice.resume()
 
 
-def test_a_failed_block_side_by_side_fails_the_run(monkeypatch):
-    results = {"reservoirs": {}, "packets": {}, "draw": BlockError("draw stopped"),
+def test_a_failed_block_stops_the_others_and_fails_the_run(monkeypatch):
+    results = {"reservoirs": {}, "packets": BlockError("packets garbled"), "draw": {},
+               "comparators": {}, "noise": {}}
+    fake_blocks(monkeypatch, results, [], waits=("draw", "comparators"))
+    try:
+        with pytest.raises(BlockError, match="packets garbled"):
+            bench.block_parameters({})
+    finally:
+        spice.resume()
+    results = {"reservoirs": {}, "packets": {}, "draw": BlockError("draw stopped at 3 ns"),
                "comparators": {}, "noise": {}}
     fake_blocks(monkeypatch, results, [])
-    with pytest.raises(BlockError, match="draw stopped"):
+    with pytest.raises(BlockError, match="draw stopped at 3 ns"):
         bench.block_parameters({})
+    spice.resume()
 
 
 def fake_ngspice(tmp_path, monkeypatch, status):
@@ -155,6 +173,7 @@ def fake_ngspice(tmp_path, monkeypatch, status):
                       f"exit {status}\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    spice.resume()
     (tmp_path / "h.spice").write_text("* header\n")
     return {"dir": tmp_path, "header": tmp_path / "h.spice", "netlist": tmp_path / "h.spice"}
 
@@ -176,3 +195,28 @@ def test_run_deck_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
     env = fake_ngspice(tmp_path, monkeypatch, 3)
     with pytest.raises(BlockError, match="exited with 3"):
         spice.run_deck(env, "one", "title", ".control\n.endc")
+
+
+def test_stop_all_ends_a_running_simulation(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\nsleep 30\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    (tmp_path / "h.spice").write_text("* header\n")
+    env = {"dir": tmp_path, "header": tmp_path / "h.spice", "netlist": tmp_path / "h.spice"}
+    spice.resume()
+    import threading
+    timer = threading.Timer(0.5, spice.stop_all)
+    began = time.monotonic()
+    timer.start()
+    try:
+        with pytest.raises(BlockError, match="stopped"):
+            spice.run_deck(env, "long", "title", ".control\n.endc")
+        with pytest.raises(BlockError, match="not run"):
+            spice.run_deck(env, "next", "title", ".control\n.endc")
+    finally:
+        timer.cancel()
+        spice.resume()
+    assert time.monotonic() - began < 10

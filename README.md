@@ -128,8 +128,8 @@ bench at three corners (111), the dark start at ff_hot (101) and the model check
 three corners (92, at `xtrtol=7`), less what the stopped runs skip. The start-up and dark
 records were cut from 151 cycles, which moved no figure of the CI records of commit 1fc141b by
 more than 0.07 mV or one cycle. Each model bench also runs about 530 CPU-seconds of block
-simulations (at tt: packets 61, then draw 245, comparators 215 and noise 7 side by side, one
-ngspice thread each), 17 times in CI: three corners and five samples for `model`, three corners
+simulations (at tt: packets 61, draw 245, comparators 215 and noise 7, up to three side by
+side, one ngspice thread each), 17 times in CI: three corners and five samples for `model`, three corners
 for `model_check`, and three for each of the two planted faults on `sndr_loss`, of which
 `packet_unit` stops after its packet simulation. The
 clean run at tt took 71 minutes for its 268 cycles as one of eight runs side by side in CI of
