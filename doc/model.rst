@@ -116,8 +116,9 @@ for 0.3 pF instead of 30 pF in ``cells/nenreg.spice``. The model reads the reser
 netlist, and the dirty rail's swing reaches the clean references through the step at XO: at tt
 ``sndr_loss`` reads 34.6 dB and ``band_mv`` 8.55 mV (``signoff sim`` of the model bench on a
 patched copy), 50.1 dB and 186.9 mV at ss_cold and 40.8 dB and 35.8 mV at ff_hot. A tenfold slip
-on the same reservoir gives only 0.21 dB at tt (the loops on the tt block parameters), so the
-fault is the hundredfold slip of a side worked out in the wrong unit.
+of the capacitance on the same reservoir gives only 0.21 dB at tt (the loops on the tt block
+parameters), so the planted slip is the hundredfold one: the capacitance taken in the wrong
+unit, which makes the side ten times too small.
 
 The plan's fault, ``tests/faults/packet_unit.patch``, writes the clean VREFP up capacitor of
 ``qsrc_bidir`` as 4.5p. It is kept as a ``[[fault]]`` and listed in ``signoff/pending`` as a

@@ -33,9 +33,10 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 
 Every whole-circuit figure below is on the extracted core (`nenreg_core` drawn, extracted and
 put back into the whole circuit), and every block figure on the schematic. "CI" means the
-sign-off run of `.ci/run` on a clean clone of commit c407db0 with an empty HOME
-(`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures). The commits after it
-change only documents and `signoff/pending`.
+sign-off run of `.ci/run` on a clean clone of commit a4cfc11 with an empty HOME, on this
+machine's 8 cores (`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures); the
+commits after it change only documents and `signoff/pending`. Its whole-circuit figures equal
+those of the CI run of commit c407db0, except the dark start, whose record is now 101 cycles.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -45,9 +46,9 @@ change only documents and `signoff/pending`.
 | clean mean error (reported) | none | +0.86 mV (samples 3 and 5 +2.3 and +6.5 mV) | stopped | +0.16 mV | CI |
 | dirty VREFP mean error | +-20 mV | +3.5 mV | +2.3 mV | +4.8 mV | CI |
 | dirty VREFM mean error | +-20 mV | -3.0 mV | -2.3 mV | -3.4 mV | CI |
-| dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.145 us; the other seven give -2.2 to +10.5 mV (VREFP) and -8.5 to +5.3 mV (VREFM) | | | CI |
+| dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.145 us; the other seven give -2.2 to +10.5 mV (VREFP) and -8.5 to +5.3 mV (VREFM) | | | CI of commit c407db0, post logs |
 | start-up to the clean band | 300 cycles | 55 cycles | 45 cycles | 43 cycles | CI |
-| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | CI |
+| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.95 mV | CI |
 | regulator power, VDD | 350 uW at tt | 317.0 uW | | | CI |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
@@ -59,11 +60,11 @@ change only documents and `signoff/pending`.
 | clean comparators, hysteresis n / p | 0.05 mV (own rows) | -0.014 / 0.002 mV | 0.020 / 0.004 mV | 0.002 / 0.011 mV | CI, `cmp_clean` |
 | clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.09 mV p | | | CI, `cmp_clean` |
 | clean preamplifier noise (stretch) | 100 uV | 79 / 55 uV | 68 / 37 uV | 93 / 129 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
-| SNDR loss, Nyquist sine at -1 dBFS, model | 1.5 dB | 0.12 dB | 0.28 dB | 0.46 dB | model bench, `signoff sim` |
-| SNDR loss at -0.5 dBFS (reported) | none | 0.21 dB | 0.31 dB | 9.60 dB | model bench, `signoff sim` |
-| model agreement, clean band over 60 phases | 25% | 26.0% (0.705 against 0.560 mV) | 16.6% (0.437 / 0.524 mV) | 23.1% (0.724 / 0.588 mV) | `model_check`, `signoff sim` |
-| clean band, model, 200 cycles | 1.5 mV (own rows) | 0.53 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | model bench, `signoff sim` |
-| clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | 0.51 to 0.55 mV (mean errors +0.2 to +5.6 mV) | | | model bench, `signoff sim --samples 5` |
+| SNDR loss, Nyquist sine at -1 dBFS, model | 1.5 dB | 0.12 dB | 0.28 dB | 0.46 dB | CI, `model` |
+| SNDR loss at -0.5 dBFS (reported) | none | 0.21 dB | 0.31 dB | 9.60 dB | CI, `model` |
+| model agreement, clean band over 60 phases | 25% | 26.0% (0.705 against 0.560 mV) | 16.6% (0.437 / 0.524 mV) | 23.1% (0.724 / 0.588 mV) | CI, `model_check` |
+| clean band, model, 200 cycles | 1.5 mV (own rows) | 0.53 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | CI, `model` |
+| clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | 0.51 to 0.55 mV (mean errors +0.2 to +5.6 mV) | | | CI, `model` |
 | start-up at `reltol=1e-4` | 300 cycles | 54 cycles | 51 cycles | 42 cycles | `make corners`, commit 41179cf |
 | clean band at `reltol=1e-4` | 1.5 mV | | 0.61 mV (mean +2.31 mV, 242.1 uW) | 0.67 mV (mean +0.44 mV, 438.1 uW) | `make corners`, commit 41179cf |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
@@ -95,16 +96,13 @@ on the extracted core), their `.noise` estimate, and the reservoirs read from th
 netlist. Its rows `model_band` and `model_band_mismatch` hold the 200-cycle band to 1.5 mV at
 every corner and over the five samples. `model_check` compares the noiseless model with a short
 whole-circuit record of its own at each corner, started from that record's rails after 25 phases:
-within 25% at ss_cold and ff_hot, 26.0% at tt. Over the clean bench's 200 cycles the model reads
+within 25% at ss_cold and ff_hot, 25.97% at tt. Over the clean bench's 200 cycles the model reads
 0.53 mV at tt where the transistors read 0.75 mV, and its mean error of +0.87 mV matches theirs.
 Near full scale the MDAC pushes charge into VREFP_D, which has no down source, so at ff_hot a
 Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.46 dB at -1 dBFS, where
-the row is judged (doc/design_notes.rst, `signoff/pending`). The figures above marked
-`signoff sim` come from the model bench run one corner at a time by
-`signoff sim signoff/nenreg.toml model --corner C` on the netlists of this commit, before its CI.
-The `model_check` figures were made piecewise from the same code: its transistor record through
-a scratch configuration, and the model on the parameters of those model bench runs. CI runs
-both benches whole.
+the row is judged (doc/design_notes.rst, `signoff/pending`). The model's figures are CI's, and
+equal those that the model bench and `model_check` gave before it, one corner at a time by
+`signoff sim`.
 
 `make corners` runs the start-up bench at every corner and the clean bench at ss_cold and
 ff_hot with `reltol=1e-4` (`benches/corners.toml`), about 40 CPU-seconds a cycle, five runs side
@@ -137,7 +135,9 @@ commit c407db0, about 15 CPU-seconds a cycle on the extracted core, against 10.9
 core at commit 18da2f4 (`make profile`, which was not rerun) and the 8 that the plan asks. CI
 took 106 minutes (6,364 s) on 8 cores for commit c407db0, 95 minutes (5,713 s) for commit
 1fc141b and 106 minutes (6,366 s) for commit 046bce1, the first with the model, which failed on
-its planted fault (doc/design_notes.rst). A 2-core machine cannot run this CI in two hours.
+its planted fault (doc/design_notes.rst). The clean-clone run of commit a4cfc11 on this machine's
+8 cores took 122 minutes, over the 120-minute limit: 6,920 s for the rows and 354 s for the four planted faults, of which
+the model's reservoir fault takes two rounds of model benches. A 2-core machine cannot run this CI in two hours.
 
 ## Blocks
 
