@@ -687,7 +687,10 @@ The planted packet-unit slip moves no figure of the model
    instead of 4.5 fF. The capacitor charges through the 50 kohm bottom-plate lift, a time
    constant of about 11 cycles, so its packet is not one charge but a slow walk: 22, 26, 30,
    33, 36 and 39 fC over the six packets of the model's packet simulation at tt, and 109 fC
-   after 40 cycles in a longer run of the patched cell (scratch deck, tt). The loops refuse a
+   after 40 cycles in a longer run of the patched cell (scratch deck, tt). The packet simulation
+   fires each source twice at each of three levels from its first cycle, with no idle cycles
+   before a packet, so it shows a source that settles within a cycle and cannot settle one that
+   needs forty. The loops refuse a
    source whose packets at one level differ by more than 10%, so the model bench stops with no
    ``sndr_loss``, which signoff counts as a crash and not as a catch (CI of commit 046bce1
    failed on it). Modelled with its settled packet the slip would not be caught either: the
