@@ -22,14 +22,17 @@ Xxun xu_n xu VDD VSS sg13g2_buf_1
 Xxub xu_b xu_n VDD VSS sg13g2_inv_1
 
 * down capacitor, shorted between packets
-XCd top_d VSS cap_cmim w=4u l=4u
+* With D = 0 every cycle the MDAC pushes up to 29 fC a cycle into VCM, more than a 30 fF
+* packet takes out. 73.5 fF drawn, about 80 fF with the switches, takes out at least 1.6 times
+* that at every corner. The up side stays small because no code draws from VCM.
+XCd top_d VSS cap_cmim w=7u l=7u
 * wire estimate
 Cw_topd top_d VSS 1f
 
-* down switches, the transmission gate sized as for the up path
-XMpd top_d pre_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMxdn top_d xd_n RAIL VSS sg13_lv_nmos w=2u l=0.13u
-XMxdp top_d xd_b RAIL VDD sg13_lv_pmos w=2u l=0.13u
+* down switches, three times the up path's for three times the plate
+XMpd top_d pre_d VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMxdn top_d xd_n RAIL VSS sg13_lv_nmos w=6u l=0.13u
+XMxdp top_d xd_b RAIL VDD sg13_lv_pmos w=6u l=0.13u
 
 * down sequencer
 Xend en_db PK DN VDD VSS sg13g2_nand2_1

@@ -56,9 +56,9 @@ figures come close:
   the locked corners are held to, and neither clean comparator made a wrong or missing decision.
   At ``ss_cold_bcs`` ``cmp_clean_p`` decides 3.03 ns after phi1 and PKC opens 4.64 ns after
   phi1, which leaves the shortest clean packet window of the four, 4.62 ns.
-* In that 4.62 ns window the VCM down packet is still 2.19 mV short of its rail when the window
-  closes, and the up packet 0.29 mV. The 2.19 mV on 30 fF is 0.07 fC, and the packet moves from
-  16.05 fC in the 7.5 ns window to 16.02 fC. Every other transfer settles to within 0.5 mV.
+* In that 4.62 ns window the VCM down packet is still 0.90 mV short of its rail when the window
+  closes, and the up packet 0.29 mV. The 0.90 mV on about 80 fF is 0.07 fC of a 46.7 fC packet.
+  Every other transfer settles to within 0.5 mV.
 * The MDAC at ``ss_cold_bcs`` still remembers the previous cycle. The first +1 after two idle
   cycles settles 4.56 mV away from the end of a run of +1, and pushes 3.7 fC more into VREFP and
   6.6 fC more into VREFM after XO. Its worst residue error there is 5.14 mV. At the locked
@@ -135,9 +135,9 @@ clean packet window (ns)      6.466        6.010       4.622         6.992
 ``qsrc_bidir`` VREFM up       9.25         6.43        6.45          9.24
 ``qsrc_bidir`` VREFM down     15.74        12.99       13.01         15.71
 ``qsrc_bidir`` top over VDD   98.6 / 101.9 73.5 / 75.6 75.0 / 87.7   93.3 / 89.8
-``qsrc_vcm`` up               23.23        13.01       13.20         23.09
-``qsrc_vcm`` down             18.79        16.12       16.02         18.80
-``qsrc_vcm`` short, up / down 0.00 / 0.00  0.00 / 0.00 0.29 / 2.19   0.00 / 0.00
+``qsrc_vcm`` up               23.21        12.83       13.19         22.89
+``qsrc_vcm`` down             54.91        47.40       46.71         55.29
+``qsrc_vcm`` short, up / down -3.02 / 6.26 0.00 / 0.00 0.29 / 0.90   0.00 / 0.00
 ``qsrc_start`` 10 pF from 0 V 9956         9050        7624          11511
 ``qsrc_start`` 10 pF, 0.95 V  3552         1280        1222          3731
 ``qsrc_start`` 2 pF from 0 V  2002         1820        1533          2314
@@ -152,9 +152,14 @@ boosted packets follow VDD, so the two 1.32 V corners give 1.7 times the packets
 
 Every transfer and precharge settles to within 0.5 mV inside its window, except the VCM packets
 in the 4.62 ns clean window of ``ss_cold_bcs``. The ``qsrc_vcm`` short row gives how far the top
-plate is from the rail, in mV, when the window closes. The 2.19 mV of the down packet is 0.07 fC
-on its 30 fF. In the bench's own 7.5 ns window (``build/h_crossed/qsrc``) the same packet is
-0.05 mV short and gives 16.05 fC, and every other figure in the table agrees within 0.04.
+plate is from the rail, in mV, when the window closes. The 0.90 mV of the down packet is 0.07 fC
+on its 80 fF.
+
+The two ``qsrc_vcm`` rows of packets and the short row come from the 7 um down capacitor, run
+on a later commit than the rest of the table with the same command and windows. At
+``ss_cold_hv`` that bench reads the up plate 3.02 mV below its rail, which no unfinished
+transfer can give, so the reading falls after the gates have begun to open. The earlier 4 um
+cell reads -3.03 / 2.94 mV there in the same bench.
 
 Comparators
 -----------

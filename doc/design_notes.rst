@@ -160,6 +160,11 @@ Open: time step too small in long whole-circuit runs
    The same CI ran to the end the start-up bench at every corner and the clean bench at ff_hot
    and in sample 3, all of which had stopped with the netlist of the landing before.
 
+   The 80 fF VCM down capacitor moved the stops again. At ``xtrtol=14`` the start-up run at tt
+   stopped at 425 ns and the new ``idle`` deck at 84 ns, both with no node named. Both benches
+   now run at ``xtrtol=7``, as ``model_check`` does, which costs about 1.6 times the time
+   points of a cycle.
+
    The ``cmp_trip`` bench went on bisecting with the previous step's decisions when a
    transient stopped early. It now counts such transients and prints no trip point if there
    was one, so the row fails.
@@ -434,6 +439,30 @@ VCM packets 16% short at ss_cold
    At 0.6 V and 1.08 V both halves of a transmission gate are barely on, and 0.3 um switches
    left 100 mV at the end of the window. 2 um gates leave 0.19 mV.
 
+VCM rose with an idle input
+   With D = 0 every cycle both bottom plates sit on VCM through the amplify phase, and the MDAC
+   pushes charge into VCM instead of drawing it: 29.0 fC a cycle at tt, 18.2 fC at ss_cold and
+   28.2 fC at ff_hot, of which 24.6 fC (tt) comes through the crossover bank's VCM gates and
+   4.4 fC through the CMFB's refresh switches. Random codes push 10.7 fC, and a run of +1 or -1
+   only the CMFB's 4.5 fC. These figures come from a scratch deck of the MDAC, OTA, crossover
+   bank and phase generator with VCM held at 0.6 V by a source and a 0 V meter in each VCM pin,
+   input at 0.605 and 0.595 V. The push falls by about 0.23 fC for each mV that VCM rises.
+
+   The 30 fF down packet took out 17.5 fC at tt and 16.0 fC at ff_hot. The VCM loop fires one
+   packet every cycle, so it holds only while the down packet exceeds the push, and with an idle
+   input it fired down every cycle while VCM rose. The ``idle`` bench read +24.1 mV over its
+   measured window at tt with no up packet, VCM still rising 0.4 mV a cycle (the deck at
+   ``xtrtol=7`` on the netlist of commit bfcf9eb, extracted core).
+
+   The down capacitor is now 7 um square, 73.5 fF drawn and about 80 fF with its switches,
+   which are three times as wide to settle three times the plate in the 4.6 ns clean window.
+   The ``qsrc`` bench gives 51.0, 55.3 and 46.7 fC at tt, ss_cold and ff_hot, 1.6 to 3.0 times
+   the push, and 46.7 to 55.3 fC at the four crossed corners, where the same scratch deck gives
+   pushes of 21.0 to 25.9 fC. The up packet stays at 30 fF,
+   because every draw measured goes into VCM. The ``idle`` bench now reads +0.71, -0.90 and
+   +0.45 mV at tt, ss_cold and ff_hot, with 10, 16 and 8 up packets among the 30 measured
+   cycles (``signoff sim``, extracted core).
+
 The VREFP pull-down packet stopped short
    ``qsrc_dn`` had an NMOS-only switch, enough at 0.25 V, but used as the 0.35 pF pull-down on
    0.95 V it stopped near VDD - Vth and left 392 mV on its plate at ss_cold. A 2 um PMOS
@@ -655,10 +684,10 @@ Open: near full scale the MDAC pushes charge into VREFP_D
    ``sndr_loss_half_db`` and listed in ``signoff/pending``. A small down packet on VREFP_D
    (like the start-up pull-down) answering an above would remove it.
 
-Open: model agreement at tt
-   The model's band over the 60 measured phases of ``model_check`` differs from the
+Model agreement at tt
+   The model's band over the 60 measured phases of ``model_check`` differed from the
    transistors' by 26.0% at tt against the 25% allowed, with 16.6% at ss_cold and 23.1% at
-   ff_hot. Three attempts are recorded:
+   ff_hot (CI of commit a4cfc11). Three attempts are recorded:
 
    * The window after 10 phases gave 10.0, 3.1 and 1.0%, but at ss_cold the start-up short
      still tied VREFM_C to its dirty rail, so both bands were the walk from a shared start value
@@ -681,6 +710,12 @@ Open: model agreement at tt
    (``signoff sim`` of ``model_check`` on the three corners). The peak-to-peak of 60 phases of
    a limit cycle depends on where the cycle happens to stand, and a small change of the
    integration moves both the record and the model's start. The check keeps ``xtrtol=7``.
+
+   The 80 fF VCM down capacitor, a change to a loop that no clean equation reads, moved the
+   figures as much again: 15.7% at tt (model 0.490 mV, transistors 0.581 mV), 4.6% at ss_cold
+   and 13.4% at ff_hot (``signoff sim`` of ``model_check``). The row is met at every corner
+   now, but a figure that moves this far with the record's details says more about a 60-phase
+   peak-to-peak than about the model.
 
 The planted packet-unit slip moves no figure of the model
    The plan's model fault writes the clean VREFP up capacitor of ``qsrc_bidir`` as 4.5 pF

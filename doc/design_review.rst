@@ -5,8 +5,9 @@ The plan was reviewed twice before circuit work, by reading it against the speci
 working concrete cases by hand. The first review (R1 to R11) changed the plan before any
 transistor was drawn. The second (S1 to S3) came with the first circuits and is checked against
 them. A third (B1 to B5, V1 to V7) came from the first cut's own runs, and a fourth (C1 to C6)
-from the decks of three later landings. Each finding keeps the test or run that covers it.
-Where nothing covers it yet, the table says so, and the item stands in ``signoff/pending``.
+from the decks of three later landings. L1 came from a whole-circuit run with an idle input.
+Each finding keeps the test or run that covers it. Where nothing covers it yet, the table says
+so, and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -68,8 +69,8 @@ First review
        to 55% on the band.
      - serious
      - The model runs noiseless for the agreement row. Noise enters the SNDR figure only.
-     - ``model_check`` at every corner, row ``model_agreement`` (26.0% at tt against 25%,
-       listed in ``signoff/pending``; 16.6% at ss_cold and 23.1% at ff_hot)
+     - ``model_check`` at every corner, row ``model_agreement`` (15.7, 4.6 and 13.4% at tt,
+       ss_cold and ff_hot)
    * - R7
      - Every release of PD ran the chargers, even with the reservoirs at their setpoints, and
        left the clean rail 3.5 mV high.
@@ -280,7 +281,7 @@ those runs and readings alone.
        it, checked against short transistor records at every corner, and ``make corners``
        records the long runs at ``reltol=1e-4``.
      - ``signoff/pending``; ``model_agreement`` (``model_check`` at every corner, met at
-       ss_cold and ff_hot, 26.0% at tt and pending); the own rows ``model_band`` and
+       every corner); the own rows ``model_band`` and
        ``model_band_mismatch``, which stand in for ``clean_band`` and ``clean_band_mismatch``;
        ``make corners`` in the README
    * - C2
@@ -322,3 +323,22 @@ those runs and readings alone.
      - minor
      - The sine run's stop is recorded with its commit, and the table is up to date.
      - README
+
+Later runs
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - With D = 0 every cycle the MDAC pushes 29 fC a cycle into VCM, past its 17 fC down
+       packet, so VCM rose about 40 mV.
+     - minor
+     - 80 fF down capacitor, 47 to 55 fC a packet.
+     - ``idle`` bench, rows ``vcm_idle_error``, ``vcm_idle_up``, ``vcm_idle_down``

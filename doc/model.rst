@@ -33,10 +33,12 @@ The start-up shorts, the chargers and the pull-down packet of VREFP_D are left o
 starts with every rail at its setpoint and the shorts open, and the 60 settling cycles of the
 clean bench take up the walk to the comparators' trip points.
 
-The VCM draw depends on the code and the input level but not on the VCM rail's own level, so
-over a long run of D = 0 the model's VCM rail walks away from its setpoint where the circuit's
-would not. No equation of the clean rails reads VCM, so the band and the SNDR do not depend on
-it, but the model's VCM figures are not a prediction of the circuit's.
+The VCM draw depends on the code and the input level but not on the VCM rail's own level. In
+the circuit it falls by about 0.23 fC a cycle for each mV that VCM stands above its setpoint
+(D = 0 at tt). Both hold the rail with D = 0 every cycle, because the VCM down packet removes
+more than that draw at every corner, which the ``idle`` bench shows on the transistors. No
+equation of the clean rails reads VCM, so the band and the SNDR do not depend on it, and the
+model's VCM figures are not a prediction of the circuit's.
 
 Block simulations
 -----------------

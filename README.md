@@ -21,7 +21,7 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
  cmp_latch_n cmp_latch_p cmp_latch_n  +-cmp_clean_n--+-cmp_clean_p------------------+
     |         |         |             | qsrc_bidir     qsrc_bidir                   |
  qsrc_up   qsrc_dn   qsrc_vcm         | 100 pF         100 pF       start-up shorts |
- (boosted) (1 pF)    (30 fF)          |  VREFP_C       VREFM_C                      |
+ (boosted) (1 pF)    (30/80 fF)       |  VREFP_C       VREFM_C                      |
  + 0.35 pF pull-down on VREFP         |         xover_bank ------------------------+--> Cs bottom plates
  30 pF     20 pF     8 pF             +------------^                                     |
  qsrc_start chargers on VREFP_D, VREFM_D, VCM        mdac (switch buffers on VDDA) + ota --> VOUTP/N
@@ -49,6 +49,8 @@ those of the CI run of commit c407db0, except the dark start, whose record is no
 | dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.145 us; the other seven give -2.2 to +10.5 mV (VREFP) and -8.5 to +5.3 mV (VREFM) | | | CI of commit c407db0, post logs |
 | start-up to the clean band | 300 cycles | 55 cycles | 45 cycles | 43 cycles | CI |
 | dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.95 mV | CI |
+| VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +0.71 mV | -0.90 mV | +0.45 mV | `signoff sim`, `idle` |
+| VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | 16 / 14 | 8 / 22 | `signoff sim`, `idle` |
 | regulator power, VDD | 350 uW at tt | 317.0 uW | | | CI |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
@@ -62,7 +64,7 @@ those of the CI run of commit c407db0, except the dark start, whose record is no
 | clean preamplifier noise (stretch) | 100 uV | 79 / 55 uV | 68 / 37 uV | 93 / 129 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
 | SNDR loss, Nyquist sine at -1 dBFS, model | 1.5 dB | 0.12 dB | 0.28 dB | 0.46 dB | CI, `model` |
 | SNDR loss at -0.5 dBFS (reported) | none | 0.21 dB | 0.31 dB | 9.60 dB | CI, `model` |
-| model agreement, clean band over 60 phases | 25% | 26.0% (0.705 against 0.560 mV) | 16.6% (0.437 / 0.524 mV) | 23.1% (0.724 / 0.588 mV) | CI, `model_check` |
+| model agreement, clean band over 60 phases | 25% | 15.7% (0.490 against 0.581 mV) | 4.6% (0.521 / 0.547 mV) | 13.4% (0.706 / 0.622 mV) | `signoff sim`, `model_check` |
 | clean band, model, 200 cycles | 1.5 mV (own rows) | 0.53 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | CI, `model` |
 | clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | 0.51 to 0.55 mV (mean errors +0.2 to +5.6 mV) | | | CI, `model` |
 | start-up at `reltol=1e-4` | 300 cycles | 54 cycles | 51 cycles | 42 cycles | `make corners`, commit 41179cf |
@@ -80,6 +82,11 @@ generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sourc
 (doc/design_notes.rst). The mean clean error of a mismatch sample follows its comparators'
 offsets (+6.5 mV in sample 5) and does not gate.
 
+With an idle input (D = 0 every cycle) both bottom plates stay on VCM through the amplify
+phase, and the MDAC pushes up to 29 fC a cycle into VCM. The VCM source's 80 fF down packet
+(47 to 55 fC) outweighs that at every corner, so the `idle` bench holds VCM within 1 mV of its
+setpoint with packets fired both ways (doc/design_notes.rst).
+
 The clean run at ss_cold, three of the five clean mismatch samples and one of the eight dirty
 samples stopped with a time step too small, so those rows have no figure and stand in
 `signoff/pending` as the tool's. Over the 181 phases it recorded before its stop, the ss_cold
@@ -96,7 +103,7 @@ on the extracted core), their `.noise` estimate, and the reservoirs read from th
 netlist. Its rows `model_band` and `model_band_mismatch` hold the 200-cycle band to 1.5 mV at
 every corner and over the five samples. `model_check` compares the noiseless model with a short
 whole-circuit record of its own at each corner, started from that record's rails after 25 phases:
-within 25% at ss_cold and ff_hot, 25.97% at tt. Over the clean bench's 200 cycles the model reads
+within 25% at every corner, 15.7% at tt. Over the clean bench's 200 cycles the model reads
 0.53 mV at tt where the transistors read 0.75 mV, and its mean error of +0.87 mV matches theirs.
 Near full scale the MDAC pushes charge into VREFP_D, which has no down source, so at ff_hot a
 Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.46 dB at -1 dBFS, where
@@ -120,10 +127,11 @@ phases, so it has no figure. The clean bench at tt on the same commit stopped at
 The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and
 every part of the specification not built yet.
 
-CI simulates about 3,350 whole-circuit cycles: the clean bench at three corners and five
+CI simulates about 3,500 whole-circuit cycles: the clean bench at three corners and five
 samples (268 cycles each), the dirty bench at three corners and eight samples (44), the start-up
-bench at three corners (111), the dark start at ff_hot (101) and the model check's own records at
-three corners (92, at `xtrtol=7`), less what the stopped runs skip. The start-up and dark
+bench at three corners (111, at `xtrtol=7`), the dark start at ff_hot (101), the idle bench at
+three corners (48, at `xtrtol=7`) and the model check's own records at three corners (92, at
+`xtrtol=7`), less what the stopped runs skip. The start-up and dark
 records were cut from 151 cycles, which moved no figure of the CI records of commit 1fc141b by
 more than 0.07 mV or one cycle. Each model bench also runs about 530 CPU-seconds of block
 simulations (at tt: packets 61, draw 245, comparators 215 and noise 7, up to three side by
@@ -145,7 +153,7 @@ the model's reservoir fault takes two rounds of model benches. A 2-core machine 
 |---|---|---|
 | clean comparators | `cells/cmp_clean_n.spice`, `cells/cmp_clean_p.spice` | integrating preamplifier and StrongARM, every node reset each cycle, SR output latch cleared by RST; NMOS input for VREFP, PMOS for VREFM |
 | dirty and VCM comparators | `cells/cmp_latch_n.spice`, `cells/cmp_latch_p.spice` | StrongARM with a current-limited tail and charge dummies, 3 mV offset sigma |
-| charge sources | `cells/qsrc_up.spice`, `qsrc_dn`, `qsrc_bidir`, `qsrc_vcm`, `qsrc_start` | boosted 0.25 pF up packet on dirty VREFP, 1 pF down packet on dirty VREFM and a 0.35 pF start-up pull-down on VREFP, clean packets of 4.5/12.5 fF (VREFP) and 2.5/54 fF (VREFM), 30 fF each way on VCM, MOS-capacitor chargers of 10, 2 and 0.5 pF |
+| charge sources | `cells/qsrc_up.spice`, `qsrc_dn`, `qsrc_bidir`, `qsrc_vcm`, `qsrc_start` | boosted 0.25 pF up packet on dirty VREFP, 1 pF down packet on dirty VREFM and a 0.35 pF start-up pull-down on VREFP, clean packets of 4.5/12.5 fF (VREFP) and 2.5/54 fF (VREFM), 30 fF up and 80 fF down on VCM, MOS-capacitor chargers of 10, 2 and 0.5 pF |
 | crossover bank | `cells/xover_bank.spice` | dirty and clean reference switches per bottom plate, break-before-make beside the switches, dummies for the dirty and the clean switches, VCM transmission gates |
 | phase generator | `cells/phasegen.spice` | kit cells only: non-overlapping phases with a delay cell in each cross-coupling, PHI2E, XO from four `sg13g2_dlygate4sd3_1` loaded with MOS gates, comparator clocks and packet windows, `sg13g2_lgcp_1` on the clean clock |
 | MDAC | `cells/mdac.spice`, `cells/ota.spice` | 1.5-bit flip-around, Cs = Cf = 0.5 pF a side, its six switch phases buffered by kit cells on VDDA, two-stage Miller OTA with switched-capacitor CMFB |
