@@ -165,6 +165,27 @@ Open: time step too small in long whole-circuit runs
    now run at ``xtrtol=7``, as ``model_check`` does, which costs about 1.6 times the time
    points of a cycle.
 
+   The clean-clone run of ``.ci/run`` on commit ffe6964 moved every clean stop. None was traced:
+
+   ========================================  ==========  ===============================
+   Run                                       Stop        Node named by ngspice
+   ========================================  ==========  ===============================
+   ``clean`` at tt                           5.166 us    none (253 of 268 phases)
+   ``clean`` at ss_cold                      0.539 us    none
+   ``clean`` at ff_hot                       1.024 us    none
+   ``clean`` samples 3, 4 and 5              3.144,      none
+                                             3.444 and
+                                             2.704 us
+   ``dirty`` sample 7                        0.206 us    none
+   ========================================  ==========  ===============================
+
+   Samples 1 and 2, which had stopped before, now ran to the end. The clean run at tt and at
+   ff_hot had finished on the netlist before, so ``clean_band_typ``, ``regulator_power`` and
+   the ff_hot point of ``clean_band`` stand in ``signoff/pending`` as the tool's. The profile
+   bench gives 19.1 and 19.5 CPU-seconds a cycle at tt on the new and the earlier netlist, with
+   3,503 and 3,495 accepted points over its 22 cycles, so the change moved where the runs stop
+   and not what they cost.
+
    The ``cmp_trip`` bench went on bisecting with the previous step's decisions when a
    transient stopped early. It now counts such transients and prints no trip point if there
    was one, so the row fails.

@@ -37,21 +37,24 @@ sign-off run of `.ci/run` on a clean clone of commit a4cfc11 with an empty HOME,
 machine's 8 cores (`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures); the
 commits after it change only documents and `signoff/pending`. Its whole-circuit figures equal
 those of the CI run of commit c407db0, except the dark start, whose record is now 101 cycles.
+"CI ffe6964" means the same run on a clean clone of commit ffe6964, which has the 80 fF VCM down
+capacitor. Its whole-circuit rows are given where they had ended when this table was written.
+Block figures that the VCM source cannot move keep the run of commit a4cfc11.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.75 mV | | | CI |
-| clean band, every corner | 1.5 mV | 0.75 mV | stopped at 4.93 us, time step too small | 0.82 mV | CI |
-| clean band, 5 mismatch samples at tt | 1.5 mV | samples 3 and 5 0.73 and 0.74 mV; samples 1, 2 and 4 stopped at 0.41, 1.56 and 1.83 us | | | CI |
-| clean mean error (reported) | none | +0.86 mV (samples 3 and 5 +2.3 and +6.5 mV) | stopped | +0.16 mV | CI |
-| dirty VREFP mean error | +-20 mV | +3.5 mV | +2.3 mV | +4.8 mV | CI |
-| dirty VREFM mean error | +-20 mV | -3.0 mV | -2.3 mV | -3.4 mV | CI |
-| dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.145 us; the other seven give -2.2 to +10.5 mV (VREFP) and -8.5 to +5.3 mV (VREFM) | | | CI of commit c407db0, post logs |
-| start-up to the clean band | 300 cycles | 55 cycles | 45 cycles | 43 cycles | CI |
-| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.95 mV | CI |
+| clean band, 200 cycles | 1.0 mV at tt | stopped at 5.17 us, time step too small (0.71 mV over the 193 measured phases it recorded, diagnosis only) | | | CI ffe6964 |
+| clean band, every corner | 1.5 mV | stopped at 5.17 us | stopped at 0.539 us | stopped at 1.024 us | CI ffe6964 |
+| clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 and 2 0.91 and 0.72 mV; samples 3, 4 and 5 stopped at 3.14, 3.44 and 2.70 us | | | CI ffe6964 |
+| clean mean error (reported) | none | stopped (samples 1 and 2 +2.1 and +1.6 mV) | stopped | stopped | CI ffe6964 |
+| dirty VREFP mean error | +-20 mV | +3.5 mV | +2.2 mV | +4.4 mV | CI ffe6964 |
+| dirty VREFM mean error | +-20 mV | -2.8 mV | -2.5 mV | -3.0 mV | CI ffe6964 |
+| dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.206 us; the other seven give -2.6 to +11.1 mV (VREFP) and -8.7 to +5.5 mV (VREFM) | | | CI ffe6964, post logs |
+| start-up to the clean band, `xtrtol=7` | 300 cycles | 53 cycles | 45 cycles | 42 cycles | `signoff sim`, `startup` |
+| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | `signoff sim`, `dark` |
 | VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +0.71 mV | -0.90 mV | +0.45 mV | `signoff sim`, `idle` |
 | VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | 16 / 14 | 8 / 22 | `signoff sim`, `idle` |
-| regulator power, VDD | 350 uW at tt | 317.0 uW | | | CI |
+| regulator power, VDD | 350 uW at tt | stopped with the clean run (318.0 uW over its recorded phases, diagnosis only; samples 1 and 2 317.6 and 318.6 uW) | | | CI ffe6964 |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
 | CMFB phase margin | 45 deg | 94.9 deg | 86.4 deg | 97.4 deg | CI |
@@ -74,9 +77,12 @@ those of the CI run of commit c407db0, except the dark start, whose record is no
 
 The clean comparators with their integrating preamplifiers now decide both clean loops, in the
 schematic and in the drawn core, and every whole-circuit bench simulates the extracted core.
-The clean loops hold 0.75 mV at tt and 0.82 mV at ff_hot over 200 amplify phases, and start
-from ground in 43 to 55 cycles. The regulator draws 317.0 uW from VDD at tt, now that the MDAC
-buffers its own switch phases on VDDA. `make power` splits the VDD share by block (phase
+Before the VCM down capacitor changed, the clean loops held 0.75 mV at tt and 0.82 mV at ff_hot
+over 200 amplify phases (CI of commit a4cfc11). With it, the clean runs at every corner stop
+with a time step too small, the one at tt after 253 of its 268 phases, where its recorded
+phases read 0.71 mV. The loops start from ground in 42 to 53 cycles. The regulator draws about
+318 uW from VDD at tt (317.0 uW in CI of commit a4cfc11), now that the MDAC buffers its own
+switch phases on VDDA. `make power` splits the VDD share by block (phase
 generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sources 15.0 uW, over
 16 cycles of a warm start) and gives the MDAC's switch drive on VDDA, 40.3 uW
 (doc/design_notes.rst). The mean clean error of a mismatch sample follows its comparators'
@@ -87,10 +93,10 @@ phase, and the MDAC pushes up to 29 fC a cycle into VCM. The VCM source's 80 fF 
 (47 to 55 fC) outweighs that at every corner, so the `idle` bench holds VCM within 1 mV of its
 setpoint with packets fired both ways (doc/design_notes.rst).
 
-The clean run at ss_cold, three of the five clean mismatch samples and one of the eight dirty
-samples stopped with a time step too small, so those rows have no figure and stand in
-`signoff/pending` as the tool's. Over the 181 phases it recorded before its stop, the ss_cold
-run read 0.66 mV, which is only a diagnosis. The stops fall at switching instants, where a
+The clean runs at all three corners, three of the five clean mismatch samples and one of the
+eight dirty samples stopped with a time step too small in CI ffe6964, so those rows have no
+figure and stand in `signoff/pending` as the tool's. In CI of commit a4cfc11 the ss_cold run
+had stopped after 181 phases, reading 0.66 mV, which is only a diagnosis. The stops fall at switching instants, where a
 regenerating loop can make one Newton attempt diverge. The kit's OSDI models do no voltage
 limiting, so the iterate turns into NaN, and ngspice retries every smaller step from that NaN
 instead of from the last accepted point (doc/design_notes.rst).
