@@ -144,6 +144,7 @@ signoff: $(VVP) core
 
 check: rtl test
 	@echo "signoff/pending:"; cat signoff/pending
+	@echo "check: $$(nproc) cores, sign-off started at $$(date -u +%H:%M:%S) UTC"
 	$(MAKE) signoff
 
 distclean:

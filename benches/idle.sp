@@ -20,8 +20,7 @@ VDEC0 dec0_s 0 0
 
 .control
 set num_threads=1
-* At xtrtol=14 this deck stopped with a time step too small at 84 ns at tt.
-set xtrtol=7
+set xtrtol=14
 save vdd pd phi2e vcm xdut.xscm.xu_n xdut.xscm.xd_n
 tran 0.1n 960n 0 1n uic
 wrdata idle.dat v(phi2e) v(vcm) v(pd) v(vdd) v(xdut.xscm.xu_n) v(xdut.xscm.xd_n)

@@ -16,7 +16,7 @@ VDEC0 dec0_s 0 0
 .control
 set num_threads=1
 * At xtrtol=14 the run at tt stopped with a time step too small at 425 ns.
-set xtrtol=7
+set xtrtol=12
 save vdd pd phi2e vrefp_c vrefm_c xdut.xcore.belowp xdut.xcore.abovep xdut.xcore.belowm xdut.xcore.abovem
 tran 0.1n 2225n 0 1n uic
 wrdata startup.dat v(phi2e) v(vrefp_c) v(vrefm_c) v(pd) v(vdd) v(xdut.xcore.belowp) v(xdut.xcore.abovep) v(xdut.xcore.belowm) v(xdut.xcore.abovem)

@@ -161,9 +161,16 @@ Open: time step too small in long whole-circuit runs
    and in sample 3, all of which had stopped with the netlist of the landing before.
 
    The 80 fF VCM down capacitor moved the stops again. At ``xtrtol=14`` the start-up run at tt
-   stopped at 425 ns and the new ``idle`` deck at 84 ns, both with no node named. Both benches
-   now run at ``xtrtol=7``, as ``model_check`` does, which costs about 1.6 times the time
-   points of a cycle.
+   stopped at 425 ns, with no node named. The ``idle`` deck, written on the netlist before that
+   capacitor, had stopped there at 84 ns at tt. On the present netlist (``signoff sim``, commit
+   ab7788a) the start-up bench gives 53, 45 and 42 cycles at tt, ss_cold and ff_hot both at
+   ``xtrtol=7`` and at ``xtrtol=12``, and the idle bench runs at ``xtrtol=14`` at every corner:
+   +0.51, -1.06 and +0.92 mV with 10/20, 16/14 and 7/23 packets, against +0.71, -0.90 and
+   +0.45 mV with 10/20, 16/14 and 8/22 at ``xtrtol=7``, under a tenth of the 10 mV margin. The
+   start-up bench therefore runs at ``xtrtol=12`` (3,520 CPU-seconds for its three runs, against
+   1,450 for the one at tt at ``xtrtol=7``) and the idle bench at ``xtrtol=14`` (1,351 for three,
+   against 550 for the one at tt). That these settings run past the stops is luck in the sense
+   above, as it is for every finished run.
 
    The clean-clone run of ``.ci/run`` on commit ffe6964 moved every clean stop. None was traced:
 
