@@ -90,6 +90,24 @@ Comparator decisions near the trip point set by the time step
    ``reltol=1e-4``. The whole-circuit runs stay at ``1e-3``, so their clean decisions near the
    trip point carry this numerical scatter, much as a real comparator carries its noise.
 
+CI ran past two hours
+   The CI run of commit ab7788a did not end within its two hours, and its log ends before any
+   check's result, so where its time went is not known. Its cost had been judged from runs
+   made beside a clean-clone run of ``.ci/run``: 19.1 CPU-seconds a cycle from the profile bench
+   on commit ffe6964, and 157 minutes for that clean-clone run. With nothing else on the
+   machine, ``make profile`` gives 9.3 CPU-seconds a cycle on the same netlist, and the
+   clean-clone run of commit 8fcf4dc took 73 minutes on the same 8 cores. The landing CI of
+   commit a4cfc11, before the idle bench and with the start-up bench at ``xtrtol=14``, took
+   67 minutes. The start-up bench now runs at ``xtrtol=12`` and the idle bench at ``xtrtol=14``
+   (below), which saves about a fifth of their time. Each whole-circuit bench's time limit was
+   cut to 1.6 to 2.4 times its longest run in that CI (clean 115 to 75 minutes, ``model_check``
+   90 to 45, start-up 75 to 50, dark 75 to 35, dirty 25 to 15, idle 30 to 20) and the model's
+   from 30 to 15 minutes, so that a run which crawls instead of stopping
+   fails at its limit and does not hold CI past two hours. In that CI the runs began in the
+   order of the rows that use them, the locked rows first (read from the times of the run
+   folders), so the project's own rows now come with the longest runs first. ``make check``
+   prints the machine's cores and the time sign-off starts.
+
 Open: time step too small in long whole-circuit runs
    In the CI runs since commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``) the clean runs at
    ss_cold (2.94 us) and ff_hot (2.26 us), four of the five clean mismatch samples and all

@@ -33,28 +33,24 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 
 Every whole-circuit figure below is on the extracted core (`nenreg_core` drawn, extracted and
 put back into the whole circuit), and every block figure on the schematic. "CI" means the
-sign-off run of `.ci/run` on a clean clone of commit a4cfc11 with an empty HOME, on this
+sign-off run of `.ci/run` on a clean clone of commit 8fcf4dc with an empty HOME, on this
 machine's 8 cores (`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures); the
-commits after it change only documents and `signoff/pending`. Its whole-circuit figures equal
-those of the CI run of commit c407db0, except the dark start, whose record is now 101 cycles.
-"CI ffe6964" means the same run on a clean clone of commit ffe6964, which has the 80 fF VCM down
-capacitor. Its whole-circuit rows are given where they had ended when this table was written.
-Block figures that the VCM source cannot move keep the run of commit a4cfc11.
+commits after it change only documents and the project's own rows of `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | stopped at 5.17 us, time step too small (0.71 mV over the 193 measured phases it recorded, diagnosis only) | | | CI ffe6964 |
-| clean band, every corner | 1.5 mV | stopped at 5.17 us | stopped at 0.539 us | stopped at 1.024 us | CI ffe6964 |
-| clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 and 2 0.91 and 0.72 mV; samples 3, 4 and 5 stopped at 3.14, 3.44 and 2.70 us | | | CI ffe6964 |
-| clean mean error (reported) | none | stopped (samples 1 and 2 +2.1 and +1.6 mV) | stopped | stopped | CI ffe6964 |
-| dirty VREFP mean error | +-20 mV | +3.5 mV | +2.2 mV | +4.4 mV | CI ffe6964 |
-| dirty VREFM mean error | +-20 mV | -2.8 mV | -2.5 mV | -3.0 mV | CI ffe6964 |
-| dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.206 us; the other seven give -2.6 to +11.1 mV (VREFP) and -8.7 to +5.5 mV (VREFM) | | | CI ffe6964, post logs |
-| start-up to the clean band, `xtrtol=7` | 300 cycles | 53 cycles | 45 cycles | 42 cycles | `signoff sim`, `startup` |
-| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | `signoff sim`, `dark` |
-| VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +0.71 mV | -0.90 mV | +0.45 mV | `signoff sim`, `idle` |
-| VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | 16 / 14 | 8 / 22 | `signoff sim`, `idle` |
-| regulator power, VDD | 350 uW at tt | stopped with the clean run (318.0 uW over its recorded phases, diagnosis only; samples 1 and 2 317.6 and 318.6 uW) | | | CI ffe6964 |
+| clean band, 200 cycles | 1.0 mV at tt | stopped at 5.17 us, time step too small (0.71 mV over the 193 measured phases it recorded, diagnosis only) | | | CI |
+| clean band, every corner | 1.5 mV | stopped at 5.17 us | stopped at 0.539 us | stopped at 1.024 us | CI |
+| clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 and 2 0.91 and 0.72 mV; samples 3, 4 and 5 stopped at 3.14, 3.44 and 2.70 us | | | CI |
+| clean mean error (reported) | none | stopped (samples 1 and 2 +2.1 and +1.6 mV) | stopped | stopped | CI |
+| dirty VREFP mean error | +-20 mV | +3.5 mV | +2.2 mV | +4.4 mV | CI |
+| dirty VREFM mean error | +-20 mV | -2.8 mV | -2.5 mV | -3.0 mV | CI |
+| dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.206 us; the other seven give -2.6 to +11.1 mV (VREFP) and -8.7 to +5.5 mV (VREFM) | | | CI, post logs |
+| start-up to the clean band, `xtrtol=12` | 300 cycles | 53 cycles | 45 cycles | 42 cycles | CI |
+| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | CI |
+| VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +0.51 mV | -1.06 mV | +0.92 mV | CI |
+| VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | 16 / 14 | 7 / 23 | CI |
+| regulator power, VDD | 350 uW at tt | stopped with the clean run (318.0 uW over its recorded phases, diagnosis only; samples 1 and 2 317.6 and 318.6 uW) | | | CI |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
 | CMFB phase margin | 45 deg | 94.9 deg | 86.4 deg | 97.4 deg | CI |
@@ -65,11 +61,11 @@ Block figures that the VCM source cannot move keep the run of commit a4cfc11.
 | clean comparators, hysteresis n / p | 0.05 mV (own rows) | -0.014 / 0.002 mV | 0.020 / 0.004 mV | 0.002 / 0.011 mV | CI, `cmp_clean` |
 | clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.09 mV p | | | CI, `cmp_clean` |
 | clean preamplifier noise (stretch) | 100 uV | 79 / 55 uV | 68 / 37 uV | 93 / 129 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
-| SNDR loss, Nyquist sine at -1 dBFS, model | 1.5 dB | 0.12 dB | 0.28 dB | 0.46 dB | CI, `model` |
-| SNDR loss at -0.5 dBFS (reported) | none | 0.21 dB | 0.31 dB | 9.60 dB | CI, `model` |
-| model agreement, clean band over 60 phases | 25% | 15.7% (0.490 against 0.581 mV) | 4.6% (0.521 / 0.547 mV) | 13.4% (0.706 / 0.622 mV) | `signoff sim`, `model_check` |
-| clean band, model, 200 cycles | 1.5 mV (own rows) | 0.53 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | CI, `model` |
-| clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | 0.51 to 0.55 mV (mean errors +0.2 to +5.6 mV) | | | CI, `model` |
+| SNDR loss, Nyquist sine at -1 dBFS, model | 1.5 dB | 0.10 dB | 0.29 dB | 0.43 dB | CI, `model` |
+| SNDR loss at -0.5 dBFS (reported) | none | 0.21 dB | 0.29 dB | 9.57 dB | CI, `model` |
+| model agreement, clean band over 60 phases | 25% | 15.7% (0.490 against 0.581 mV) | 4.6% (0.521 / 0.547 mV) | 13.4% (0.706 / 0.622 mV) | CI, `model_check` |
+| clean band, model, 200 cycles | 1.5 mV (own rows) | 0.52 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | CI, `model` |
+| clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | 0.52 to 0.65 mV (mean errors +0.2 to +5.6 mV) | | | CI, `model` |
 | start-up at `reltol=1e-4` | 300 cycles | 54 cycles | 51 cycles | 42 cycles | `make corners`, commit 41179cf |
 | clean band at `reltol=1e-4` | 1.5 mV | | 0.61 mV (mean +2.31 mV, 242.1 uW) | 0.67 mV (mean +0.44 mV, 438.1 uW) | `make corners`, commit 41179cf |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
@@ -86,15 +82,16 @@ switch phases on VDDA. `make power` splits the VDD share by block (phase
 generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sources 15.0 uW, over
 16 cycles of a warm start) and gives the MDAC's switch drive on VDDA, 40.3 uW
 (doc/design_notes.rst). The mean clean error of a mismatch sample follows its comparators'
-offsets (+6.5 mV in sample 5) and does not gate.
+offsets (+2.1 and +1.6 mV in samples 1 and 2, the two that ran to the end) and does not gate.
 
 With an idle input (D = 0 every cycle) both bottom plates stay on VCM through the amplify
 phase, and the MDAC pushes up to 29 fC a cycle into VCM. The VCM source's 80 fF down packet
-(47 to 55 fC) outweighs that at every corner, so the `idle` bench holds VCM within 1 mV of its
+(47 to 55 fC) outweighs that at every corner, so the `idle` bench holds VCM within 1.1 mV of its
 setpoint with packets fired both ways (doc/design_notes.rst).
 
 The clean runs at all three corners, three of the five clean mismatch samples and one of the
-eight dirty samples stopped with a time step too small in CI ffe6964, so those rows have no
+eight dirty samples stop with a time step too small in CI, as they did in a clean-clone run of
+commit ffe6964 at the same instants, so those rows have no
 figure and stand in `signoff/pending` as the tool's. In CI of commit a4cfc11 the ss_cold run
 had stopped after 181 phases, reading 0.66 mV, which is only a diagnosis. The stops fall at switching instants, where a
 regenerating loop can make one Newton attempt diverge. The kit's OSDI models do no voltage
@@ -110,9 +107,9 @@ netlist. Its rows `model_band` and `model_band_mismatch` hold the 200-cycle band
 every corner and over the five samples. `model_check` compares the noiseless model with a short
 whole-circuit record of its own at each corner, started from that record's rails after 25 phases:
 within 25% at every corner, 15.7% at tt. Over the clean bench's 200 cycles the model reads
-0.53 mV at tt where the transistors read 0.75 mV, and its mean error of +0.87 mV matches theirs.
-Near full scale the MDAC pushes charge into VREFP_D, which has no down source, so at ff_hot a
-Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.46 dB at -1 dBFS, where
+0.52 mV at tt with a mean error of +0.87 mV, where the transistors' 193 recorded phases read
+0.71 mV and +0.87 mV. Near full scale the MDAC pushes charge into VREFP_D, which has no down
+source, so at ff_hot a Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.43 dB at -1 dBFS, where
 the row is judged (doc/design_notes.rst, `signoff/pending`). The model's figures are CI's, and
 equal those that the model bench and `model_check` gave before it, one corner at a time by
 `signoff sim`.
@@ -135,23 +132,24 @@ every part of the specification not built yet.
 
 CI simulates about 3,500 whole-circuit cycles: the clean bench at three corners and five
 samples (268 cycles each), the dirty bench at three corners and eight samples (44), the start-up
-bench at three corners (111, at `xtrtol=7`), the dark start at ff_hot (101), the idle bench at
-three corners (48, at `xtrtol=7`) and the model check's own records at three corners (92, at
-`xtrtol=7`), less what the stopped runs skip. The start-up and dark
-records were cut from 151 cycles, which moved no figure of the CI records of commit 1fc141b by
-more than 0.07 mV or one cycle. Each model bench also runs about 530 CPU-seconds of block
-simulations (at tt: packets 61, draw 245, comparators 215 and noise 7, up to three side by
-side, one ngspice thread each), 17 times in CI: three corners and five samples for `model`, three corners
-for `model_check`, and three for each of the two planted faults on `sndr_loss`, of which
-`packet_unit` stops after its packet simulation. The
-clean run at tt took 71 minutes for its 268 cycles as one of eight runs side by side in CI of
-commit c407db0, about 15 CPU-seconds a cycle on the extracted core, against 10.9 on the schematic
-core at commit 18da2f4 (`make profile`, which was not rerun) and the 8 that the plan asks. CI
-took 106 minutes (6,364 s) on 8 cores for commit c407db0, 95 minutes (5,713 s) for commit
-1fc141b and 106 minutes (6,366 s) for commit 046bce1, the first with the model, which failed on
-its planted fault (doc/design_notes.rst). The clean-clone run of commit a4cfc11 on this machine's
-8 cores took 122 minutes, over the 120-minute limit: 6,920 s for the rows and 354 s for the four planted faults, of which
-the model's reservoir fault takes two rounds of model benches. A 2-core machine cannot run this CI in two hours.
+bench at three corners (111, at `xtrtol=12`), the dark start at ff_hot (101), the idle bench at
+three corners (48) and the model check's own records at three corners (92, at `xtrtol=7`), less
+what the stopped runs skip. The start-up and dark records were cut from 151 cycles, which moved
+no figure of the CI records of commit 1fc141b by more than 0.07 mV or one cycle. Each model
+bench also runs about 285 CPU-seconds of block simulations (in CI at tt: packets 39, draw 130,
+comparators 112 and noise 4, up to three side by side, one ngspice thread each), 17 times in
+CI: three corners and five samples for `model`, three corners for `model_check`, and three for
+each of the two planted faults on `sndr_loss`, of which `packet_unit` stops after its packet
+simulation. `make profile` gives 9.3 CPU-seconds a cycle at tt on the extracted core, with 159
+accepted and 46 rejected points a cycle, eight runs side by side and one more whole-circuit run
+on the machine (commit ab7788a, whose netlist is CI's), against the 8 that the plan asks. In CI
+the clean runs that ended took 46 to 48 minutes, the start-up runs 22 to 23, the `model_check`
+runs 22 to 24 and the dark start 18. CI took 73 minutes (4,365 s) on this machine's 8 cores,
+262 s of it for the four planted faults; the landing CI of commit a4cfc11 took 67 minutes
+(4,012 s). The CI run of commit ab7788a, the same netlist, did not end within its two hours,
+and its log ends before any check's result, so where its time went is not known
+(doc/design_notes.rst). `make check` prints the machine's cores and the time sign-off starts.
+A 2-core machine cannot run this CI in two hours.
 
 ## Blocks
 
