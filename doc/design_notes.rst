@@ -207,7 +207,8 @@ Open: time step too small in long whole-circuit runs
    Samples 1 and 2, which had stopped before, now ran to the end. The clean run at tt and at
    ff_hot had finished on the netlist before, so ``clean_band_typ``, ``regulator_power`` and
    the ff_hot point of ``clean_band`` stand in ``signoff/pending`` as the tool's. The profile
-   bench gives 19.1 and 19.5 CPU-seconds a cycle at tt on the new and the earlier netlist, with
+   bench, run beside that clean-clone run, gives 19.1 and 19.5 CPU-seconds a cycle at tt on the
+   new and the earlier netlist, with
    3,503 and 3,495 accepted points over its 22 cycles, so the change moved where the runs stop
    and not what they cost.
 
@@ -505,9 +506,9 @@ VCM rose with an idle input
    The ``qsrc`` bench gives 51.0, 55.3 and 46.7 fC at tt, ss_cold and ff_hot, 1.6 to 3.0 times
    the push, and 46.7 to 55.3 fC at the four crossed corners, where the same scratch deck gives
    pushes of 21.0 to 25.9 fC. The up packet stays at 30 fF,
-   because every draw measured goes into VCM. The ``idle`` bench now reads +0.71, -0.90 and
-   +0.45 mV at tt, ss_cold and ff_hot, with 10, 16 and 8 up packets among the 30 measured
-   cycles (``signoff sim``, extracted core).
+   because every draw measured goes into VCM. The ``idle`` bench now reads +0.51, -1.06 and
+   +0.92 mV at tt, ss_cold and ff_hot, with 10, 16 and 7 up packets among the 30 measured
+   cycles (clean-clone CI run of commit 8fcf4dc, extracted core, ``xtrtol=14``).
 
 The VREFP pull-down packet stopped short
    ``qsrc_dn`` had an NMOS-only switch, enough at 0.25 V, but used as the 0.35 pF pull-down on

@@ -107,8 +107,8 @@ netlist. Its rows `model_band` and `model_band_mismatch` hold the 200-cycle band
 every corner and over the five samples. `model_check` compares the noiseless model with a short
 whole-circuit record of its own at each corner, started from that record's rails after 25 phases:
 within 25% at every corner, 15.7% at tt. Over the clean bench's 200 cycles the model reads
-0.52 mV at tt with a mean error of +0.87 mV, where the transistors' 193 recorded phases read
-0.71 mV and +0.87 mV. Near full scale the MDAC pushes charge into VREFP_D, which has no down
+0.52 mV at tt with a mean error of +0.87 mV, where the 193 phases that the stopped transistor run
+at tt recorded read 0.71 mV and +0.87 mV (diagnosis only). Near full scale the MDAC pushes charge into VREFP_D, which has no down
 source, so at ff_hot a Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.43 dB at -1 dBFS, where
 the row is judged (doc/design_notes.rst, `signoff/pending`). The model's figures are CI's, and
 equal those that the model bench and `model_check` gave before it, one corner at a time by
