@@ -148,8 +148,7 @@ runs 22 to 24 and the dark start 18. CI took 73 minutes (4,365 s) on this machin
 262 s of it for the four planted faults; the landing CI of commit a4cfc11 took 67 minutes
 (4,012 s). The CI run of commit ab7788a, the same netlist, did not end within its two hours,
 and its log ends before any check's result, so where its time went is not known
-(doc/design_notes.rst). `make check` prints the machine's cores and the time sign-off starts.
-A 2-core machine cannot run this CI in two hours.
+(doc/design_notes.rst). A 2-core machine cannot run this CI in two hours.
 
 ## Blocks
 
@@ -218,7 +217,7 @@ list, `signoff/pending`, which `make check` prints.
 | command | what it does |
 |---|---|
 | `make` | the clean bench at tt, no mismatch samples |
-| `make check` | what CI runs: installs the Python packages, the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | what CI runs: installs the Python packages, the measurement tests, prints the pending list, the machine's cores and the time sign-off starts, then `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=dirty CORNER=ss_cold` | one bench at one corner |
 | `make core` | the core's GDS and its LVS reference, into `build/` |
 | `make profile` | 22 cycles of the whole circuit at tt, eight runs side by side, with the cost a cycle |
