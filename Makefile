@@ -11,7 +11,7 @@ CORE_CELLS = cells/nenreg_core.spice cells/cmp_clean_n.spice cells/cmp_clean_p.s
   cells/qsrc_bidir.spice cells/xover_bank.spice
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
 
-.PHONY: all deps clean-bench rtl core core-png codes seq-bench test check signoff bench crossed corners model-plots profile power sine distclean
+.PHONY: all deps clean-bench rtl loop-break core core-png codes seq-bench test check signoff bench crossed corners model-plots profile power sine distclean
 
 all: clean-bench
 
@@ -24,6 +24,14 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s nenreg_seq_cosim $(RTL)
+
+# the MDAC and OTA with the stability bench's loop breaks
+LOOP_BREAK = build/stability/loop_break.spice
+loop-break: $(LOOP_BREAK)
+
+$(LOOP_BREAK): benches/loop_break.py cells/mdac.spice cells/ota.spice
+	@mkdir -p $(dir $@)
+	$(PYTHON) benches/loop_break.py $@
 
 # drawn core: layout, and the LVS reference without wire estimates
 core: $(CORE_GDS) $(CORE_LVS)
@@ -45,13 +53,13 @@ codes:
 	git diff --exit-code tests/cases
 
 # the clean bench at the typical corner, no mismatch samples
-clean-bench: deps $(VVP) core
+clean-bench: deps $(VVP) core $(LOOP_BREAK)
 	$(SIGNOFF) sim $(CONFIG) clean --corner tt --samples 0
 
 # one bench at one corner while designing: make bench BENCH=dirty CORNER=ss_cold
 BENCH ?= clean
 CORNER ?= tt
-bench: deps $(VVP) core
+bench: deps $(VVP) core $(LOOP_BREAK)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # the clean bench on a full-scale sine just under Nyquist, outside CI
@@ -60,7 +68,7 @@ sine: deps $(VVP) core
 
 # a block bench at the crossed corners, outside CI: make crossed BENCH=qsrc
 CROSSED = ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
-crossed: deps $(VVP)
+crossed: deps $(VVP) $(LOOP_BREAK)
 	$(SIGNOFF) sim benches/crossed.toml $(BENCH) --corner $(CROSSED) --out build/crossed/$(BENCH)
 
 # the long whole-circuit runs at reltol 1e-4, outside CI, five side by side (hours):
@@ -136,7 +144,7 @@ seq-bench:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VVP) core
+signoff: $(VVP) core $(LOOP_BREAK)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

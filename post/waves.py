@@ -17,8 +17,8 @@ def run_dir():
     return Path(folder)
 
 
-def read_wrdata(path, names):
-    """Columns of a wrdata file, which repeats the time before every vector."""
+def read_table(path, columns):
+    """The numbers of a wrdata file, which must have the given count of columns."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -26,8 +26,14 @@ def read_wrdata(path, names):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path} cannot be read: {error}") from error
-    if table.shape[1] != 2 * len(names):
-        raise MeasurementError(f"{path} has {table.shape[1]} columns, expected {2 * len(names)}")
+    if table.shape[1] != columns:
+        raise MeasurementError(f"{path} has {table.shape[1]} columns, expected {columns}")
+    return table
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file, which repeats the time before every vector."""
+    table = read_table(path, 2 * len(names))
     if table.shape[0] < 2:
         raise MeasurementError(f"{path} holds no waveform")
     time = table[:, 0]
