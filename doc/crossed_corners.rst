@@ -31,15 +31,15 @@ window as its parameter ``pk_clean_high`` (7.5 ns unless set), so it was run onc
 
 The same bench with its own 7.5 ns window is in ``build/h_crossed/qsrc``.
 
-The ``cmp_latch`` and ``stability`` figures come from earlier runs, made before that commit from
-the working tree into ``build/work/blocks/BENCH_crossed``, with the same command. The ``stability``
-bench includes ``cells/mdac.spice`` and was not run again after the MDAC's phases were buffered.
-The ``cmp_trip`` figures were made before ``benches/crossed.toml`` had a ``cmp_trip`` bench. Its
-deck was written by ``signoff sim signoff/nenreg.toml cmp_trip`` and run by hand with ngspice after
-the model library, temperature and supply lines were changed to each crossed corner (nominal
-models, no mismatch), in ``build/work/blocks/cmp_trip_crossed``. The ``mdac``, ``stability`` and
-``xover`` figures include the wider top-plate and OTA resets and the bias-line capacitor, and the
-``qsrc`` figures the inverter-driven ``qsrc_up`` bottom plate and the PMOS in ``qsrc_dn``.
+The ``cmp_latch`` figures come from earlier runs, made before that commit from the working tree
+into ``build/work/blocks/BENCH_crossed``, with the same command. The ``stability`` figures were
+made on commit a04e947 by ``make crossed BENCH=stability``. The ``cmp_trip`` figures were made
+before ``benches/crossed.toml`` had a ``cmp_trip`` bench. Its deck was written by ``signoff sim
+signoff/nenreg.toml cmp_trip`` and run by hand with ngspice after the model library, temperature
+and supply lines were changed to each crossed corner (nominal models, no mismatch), in
+``build/work/blocks/cmp_trip_crossed``. The ``mdac`` and ``xover`` figures include the wider
+top-plate and OTA resets and the bias-line capacitor, and the ``qsrc`` figures the
+inverter-driven ``qsrc_up`` bottom plate and the PMOS in ``qsrc_dn``.
 
 Summary
 -------
@@ -238,17 +238,20 @@ VDDA supply (uA)                1061         1073        888           1243
 Stability
 ---------
 
-These figures are from the run before the MDAC's phases were buffered.
+Each margin is the lowest of the three plate states (VCM, and the references through the dirty
+and through the clean switches), and the unity-gain frequency and DC gain are those of that state.
 
 ================== ============ =========== ============= ============
 figure             ss_cold_hv   ff_hot_lv   ss_cold_bcs   ff_hot_wcs
 ================== ============ =========== ============= ============
-``ota_pm_deg``     90.6         80.0        92.4          82.2
-``ota_ugf_mhz``    159          146         229           141
-OTA DC gain (dB)   52.8         44.0        48.5          47.2
-``cmfb_pm_deg``    88.5         98.7        92.5          96.0
-``cmfb_ugf_mhz``   28.7         25.8        27.0          27.0
-CMFB DC gain (dB)  25.9         14.3        26.3          17.0
+``ota_pm_deg``     76.9         76.8        57.3          78.9
+lowest state       dirty        dirty       dirty         VCM
+OTA UGF (MHz)      152          145         142           139
+OTA DC gain (dB)   52.8         44.0        48.6          47.2
+``cmfb_pm_deg``    85.3         98.1        71.9          94.5
+lowest state       VCM          VCM         VCM           VCM
+CMFB UGF (MHz)     29           26          25            28
+CMFB DC gain (dB)  25.5         14.4        26.4          17.1
 bias line (pF)     2.65         2.64        2.65          2.64
 bias pole (MHz)    20.0         15.8        20.0          15.8
 OTA supply (uA)    1042         1062        872           1222

@@ -73,8 +73,7 @@ Time step too small on the IBIAS node
    The ideal 20 uA source of the harness drove the OTA's bare diode node, and mismatch sample 4
    of the clean bench stopped at 3.26 us. A 50/5 um MOS gate capacitor (2.6 pF) on the joined
    gate and drain gives the bias line a single pole at 16 to 20 MHz, as a chip would have it.
-   Sample 4 then ran past 3.3 us. The OTA's phase margins did not move (86.0, 99.2 and
-   77.8 deg).
+   Sample 4 then ran past 3.3 us. The stability bench's margins did not move.
 
 Time step too small on node vinp at cycle 70 of the start-up run
    With both weak spots above mended, the start-up run at tt still stopped at 1.424 us, about
@@ -562,11 +561,27 @@ MDAC switch gates were charged from VDD
    tt). In the whole circuit the crossover sits behind the buffered phi2, and the ``xover``
    bench, which runs the real phase generator and MDAC, gives at most 1.28 fC into VREFP_C and
    2.15 fC into VREFM_C per crossover at the locked corners (ss_cold), against 3 fC.
-   The OTA's phase margins did not move (86.0, 99.2 and 77.8 deg).
+   The stability bench's margins did not move.
 
 Floating nodes in the stability bench
    1 Tohm resistors could not hold the top plates, because the input pair's gate leakage moved
    them by about 0.45 V. 1 MH inductors hold the DC level without loading the loop.
+
+Phase margins read across closed switches
+   The stability bench put its test sources between nodes that closed switches already joined,
+   the feedback switches between FBP/FBN and VOUTP/VOUTN and bank A's sense switches between
+   ABP/ABN and CMC. Each source shorted its switch, so the switch resistance left the measured
+   loop, and the bench read 86.0, 99.2 and 77.8 deg for the OTA and 94.9, 86.4 and 97.4 deg for
+   the CMFB at tt, ss_cold and ff_hot. The bench now breaks each loop in series with those
+   switches, in the copy of the MDAC that ``make loop-break`` writes, and measures with the
+   plates on VCM and on the references through the dirty and through the clean switches. It
+   also takes the next stage from the harness, an NMOS switch on PHI2E in place of a
+   transmission gate, which at ss_cold took 6.9 deg from the CMFB. On commit a04e947 the lowest
+   margins are 76.1, 57.4 and 74.7 deg (OTA) and 93.2, 68.0 and 96.0 deg (CMFB). With the
+   plates tied straight to the rails the OTA reads 53.9 deg at ss_cold, so the plates' switch
+   resistance adds phase lead, and the dirty switches, the least resistive, leave the least
+   margin. On a known loop with 2 kohm in its feedback path (``tests/cases/loop_series.sp``) the
+   series break reads the computed 54.3 deg, and a break across the resistor reads 90.0 deg.
 
 Layout
 ------

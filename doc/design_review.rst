@@ -5,7 +5,8 @@ The plan was reviewed twice before circuit work, by reading it against the speci
 working concrete cases by hand. The first review (R1 to R11) changed the plan before any
 transistor was drawn. The second (S1 to S3) came with the first circuits and is checked against
 them. A third (B1 to B5, V1 to V7) came from the first cut's own runs, and a fourth (C1 to C6)
-from the decks of three later landings. L1 came from a whole-circuit run with an idle input.
+from the decks of three later landings. L1 came from a whole-circuit run with an idle input, and
+L2 from a reading of the stability bench.
 Each finding keeps the test or run that covers it. Where nothing covers it yet, the table says
 so, and the item stands in ``signoff/pending``.
 
@@ -342,3 +343,9 @@ Later runs
      - minor
      - 80 fF down capacitor, 47 to 55 fC a packet.
      - ``idle`` bench, rows ``vcm_idle_error``, ``vcm_idle_up``, ``vcm_idle_down``
+   * - L2
+     - Test sources across closed switches shorted them, so the margins shown omitted the switch
+       resistance (99.2 deg at ss_cold).
+     - minor
+     - Loops broken in series with the switches, plates on VCM and both reference paths.
+     - ``stability`` bench; ``tests/test_post_stability.py``

@@ -52,8 +52,8 @@ commits after it change only documents and the project's own rows of `signoff/pe
 | VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | 16 / 14 | 7 / 23 | CI |
 | regulator power, VDD | 350 uW at tt | stopped with the clean run (318.0 uW over its recorded phases, diagnosis only; samples 1 and 2 317.6 and 318.6 uW) | | | CI |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
-| OTA phase margin | 45 deg | 86.0 deg | 99.2 deg | 77.8 deg | CI |
-| CMFB phase margin | 45 deg | 94.9 deg | 86.4 deg | 97.4 deg | CI |
+| OTA phase margin, lowest of three plate states | 45 deg | 76.1 deg | 57.4 deg | 74.7 deg | `stability`, commit a04e947 |
+| CMFB phase margin, lowest of three plate states | 45 deg | 93.2 deg | 68.0 deg | 96.0 deg | `stability`, commit a04e947 |
 | crossover injection into VREFP_C / VREFM_C | 3 fC (own rows) | 0.46 / 0.29 fC | 1.28 / 2.15 fC | 1.03 / 1.25 fC | CI |
 | clean packet window after the later clean decision | 0.5 ns (own row) | 1.22 ns | 1.63 ns | 1.03 ns | CI, `phasegen` |
 | dirty comparator offset sigma, 16 samples | 3 mV (own rows) | 2.97 mV VREFP, 2.60 mV VREFM | | | CI |
@@ -83,6 +83,17 @@ generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sourc
 16 cycles of a warm start) and gives the MDAC's switch drive on VDDA, 40.3 uW
 (doc/design_notes.rst). The mean clean error of a mismatch sample follows its comparators'
 offsets (+2.1 and +1.6 mV in samples 1 and 2, the two that ran to the end) and does not gate.
+
+The `stability` bench holds the MDAC in its amplify configuration with the next stage as load
+and opens each of the OTA's loops in series with its closed switches, between the OTA outputs
+and the feedback switches and between bank A's sense switches and the CMFB node (`make
+loop-break`). Middlebrook's voltage and current injections there give the loop gain with the
+plates on VCM (code 0) and on the references (code +1), through the dirty switches before XO
+and through the clean switches after it. The rows take the lowest margin of the three. The OTA
+has its least with the plates on the dirty switches (57.4 deg at ss_cold against 64.0 deg on the
+clean switches and 70.6 deg on VCM), because the plates' switch resistance adds phase lead. The
+CMFB has its least with the plates on VCM. These figures are the schematic's, from `signoff sim
+signoff/nenreg.toml stability --corner tt,ss_cold,ff_hot` on commit a04e947.
 
 With an idle input (D = 0 every cycle) both bottom plates stay on VCM through the amplify
 phase, and the MDAC pushes up to 29 fC a cycle into VCM. The VCM source's 80 fF down packet
@@ -220,6 +231,7 @@ list, `signoff/pending`, which `make check` prints.
 | `make check` | what CI runs: installs the Python packages, the measurement tests, prints the pending list, the machine's cores and the time sign-off starts, then `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=dirty CORNER=ss_cold` | one bench at one corner |
 | `make core` | the core's GDS and its LVS reference, into `build/` |
+| `make loop-break` | the MDAC and OTA with the stability bench's loop breaks, into `build/stability/`, which `make bench`, `make crossed` and `make check` write first |
 | `make profile` | 22 cycles of the whole circuit at tt, eight runs side by side, with the cost a cycle |
 | `make power` | regulator power by block at tt, and the MDAC's switch drive on VDDA |
 | `make sine` | the clean bench on a full-scale sine at 127/256 of the clock, outside CI |
