@@ -567,6 +567,14 @@ Floating nodes in the stability bench
    1 Tohm resistors could not hold the top plates, because the input pair's gate leakage moved
    them by about 0.45 V. 1 MH inductors hold the DC level without loading the loop.
 
+Control-block vectors vanished after each analysis
+   The first cut of the three-plate stability bench set the code and XO sources from vectors
+   made with ``let`` before the loop. Every ``ac`` opens a new plot in which those vectors do
+   not exist, so ``alter`` failed for the second and third states, ngspice went on, and both
+   states were measured with the plates on VCM. The levels are now ``set`` variables, which
+   outlive the plots, and ``post/stability.py`` checks from each state's operating point that
+   both plates sit on the intended rail through the intended switches.
+
 Phase margins read across closed switches
    The stability bench put its test sources between nodes that closed switches already joined,
    the feedback switches between FBP/FBN and VOUTP/VOUTN and bank A's sense switches between
