@@ -5,8 +5,8 @@ The plan was reviewed twice before circuit work, by reading it against the speci
 working concrete cases by hand. The first review (R1 to R11) changed the plan before any
 transistor was drawn. The second (S1 to S3) came with the first circuits and is checked against
 them. A third (B1 to B5, V1 to V7) came from the first cut's own runs, and a fourth (C1 to C6)
-from the decks of three later landings. L1 came from a whole-circuit run with an idle input, and
-L2 from a reading of the stability bench.
+from the decks of three later landings. L1 came from a whole-circuit run with an idle input, L2
+from a reading of the stability bench, and L3 from a reading of the sequencer's logic.
 Each finding keeps the test or run that covers it. Where nothing covers it yet, the table says
 so, and the item stands in ``signoff/pending``.
 
@@ -349,3 +349,9 @@ Later runs
      - minor
      - Loops broken in series with the switches, plates on VCM and both reference paths.
      - ``stability`` bench; ``tests/test_post_stability.py``
+   * - L3
+     - A power-up state other than OFF with RUN low is never left, so with PD tied low no phase
+       runs.
+     - serious
+     - PD, the only reset, held high while the supplies come up.
+     - README ports table, row PD; ``datasheet`` pending

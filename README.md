@@ -188,7 +188,7 @@ hours, and its log ends before any check's result, so where its time went is not
 | VDDA | supply | as VDD | OTA, MDAC switches and their drivers |
 | VSS | ground | 0 V | |
 | CLK | input | CMOS | 50 MHz, sampling while high |
-| PD | input | CMOS | power-down, active high |
+| PD | input | CMOS | power-down, active high. Hold it high while the supplies come up, since the sequencer has no other reset. |
 | DEC3..DEC0 | input | CMOS | clean clock decimation, N minus 1 |
 | VSETP_C, VSETP_D | input | 0.95 V | VREFP setpoints, 2 pF MOS each on chip |
 | VSETM_C, VSETM_D | input | 0.25 V | VREFM setpoints, likewise |
