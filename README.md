@@ -157,9 +157,9 @@ on the machine (commit ab7788a, whose netlist is CI's), against the 8 that the p
 the clean runs that ended took 46 to 48 minutes, the start-up runs 22 to 23, the `model_check`
 runs 22 to 24 and the dark start 18. CI took 73 minutes (4,365 s) on this machine's 8 cores,
 262 s of it for the four planted faults; the landing CI of commit a4cfc11 took 67 minutes
-(4,012 s). Three clean-clone runs of this landing, on the same whole-circuit netlists, took 91,
-71 and 73 minutes (commits d4fe9b1, 586b8ff and 6bfeb2d, 5,488, 4,254 and 4,392 s), their clean
-runs 57, 44 and 48 minutes at the longest, with nothing else on the machine. Why the first ran
+(4,012 s). Clean-clone runs of commits d4fe9b1, 586b8ff, 6bfeb2d and 062c13b, on the same
+whole-circuit netlists with nothing else on the machine, took 91, 71, 73 and 79 minutes (5,488,
+4,254, 4,392 and 4,722 s), their longest clean runs 57, 44, 48 and 41 minutes. Why the first ran
 slower is not known. The CI run of commit ab7788a, the same netlist, did not end within its two
 hours, and its log ends before any check's result, so where its time went is not known
 (doc/design_notes.rst). A 2-core machine cannot run this CI in two hours.
