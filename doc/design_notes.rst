@@ -204,12 +204,62 @@ Open: time step too small in long whole-circuit runs
    ========================================  ==========  ===============================
 
    Samples 1 and 2, which had stopped before, now ran to the end. The clean run at tt and at
-   ff_hot had finished on the netlist before, so ``clean_band_typ``, ``regulator_power`` and
-   the ff_hot point of ``clean_band`` stand in ``signoff/pending`` as the tool's. The profile
+   ff_hot had finished on the netlist before. ``clean_band_typ`` and ``regulator_power``, met
+   then, gate CI again and fail until the run at tt finishes. The ff_hot point of
+   ``clean_band`` stands in ``signoff/pending`` as the tool's. The profile
    bench, run beside that clean-clone run, gives 19.1 and 19.5 CPU-seconds a cycle at tt on the
    new and the earlier netlist, with
    3,503 and 3,495 accepted points over its 22 cycles, so the change moved where the runs stop
    and not what they cost.
+
+   The stops at ss_cold and ff_hot were traced with a pass-through of the kit's OSDI libraries
+   (loaded ahead of ngspice, not in the project) that logs, for every Newton iteration after a
+   given time, the nodes outside -0.4 to 1.6 V and the largest updates. It leaves the
+   arithmetic untouched, and both runs stopped at the CI instants. Run folders from
+   ``signoff sim signoff/nenreg.toml clean --corner ss_cold`` and ``--corner ff_hot`` on commit
+   8af70ec, extracted core:
+
+   ========================  ===============  =========  ========================================
+   Run                       Last accepted    Step       First diverged iterate
+                             point            tried
+   ========================  ===============  =========  ========================================
+   ``clean`` at ss_cold      539.3033 ns      97.9 ps    third iteration: ``belowcm`` 7.4 kV,
+                                                         the VCM comparator's latch nodes 2.8 kV,
+                                                         then 1e5 and 3e7 V, NaN from the sixth
+   ``clean`` at ff_hot       1,024.0731 ns    146.2 ps   fifteenth iteration: nodes inside the
+                                                         extracted core (``x548``, ``x443``,
+                                                         ``x568``) at 1.3 to 2.2 kV, NaN at the
+                                                         22nd
+   ========================  ===============  =========  ========================================
+
+   At ss_cold the attempt spans the opening of the dirty packet window (PKD) while the VCM
+   comparator regenerates. The nodes out of range in its first diverged iterate are that
+   comparator's, its outputs ``belowcm`` and ``abovecm``, the gates they drive in the VCM source's
+   up and down sequencers and the VCM charger, and a few nodes elsewhere (11 of the 135 in the
+   dirty VREFP comparator, 9 in the core).
+   None is a node of the VCM down path: its 73.5 fF plate, its 6 um transmission gate and its
+   1 um discharge switch stay in range. At ff_hot the VCM source is not involved at all. Each
+   attempt runs its 100 iterations without converging, and every retry at an eighth of the step
+   starts from NaN in all 2,934 nodes, down to 1.25e-21 s. So the 80 fF capacitor moved where a
+   large step meets a regenerating latch, as any change of the deck does. The cause is the
+   integration, not the circuit, and the circuit was not changed.
+
+   Smaller steps were tried on the clean bench, the rest of its conditions kept (outside CI,
+   ``signoff sim`` on copies of commit 8af70ec with the deck's ``xtrtol`` changed, extracted
+   core):
+
+   * ``xtrtol=10``: the run at tt stopped at 1.185 us;
+   * ``xtrtol=12``: mismatch samples 1 and 2, which finish at ``xtrtol=14``, stopped at 1.818
+     and 3.037 us, and sample 5 at 4.484 us. The runs at tt, ss_cold and ff_hot and samples 3
+     and 4 finished: 0.734, 0.773 and 0.880 mV, 318.4 uW at tt, and 0.771 and 0.969 mV. Each
+     took 97 minutes with eight runs side by side on the 8 cores, against 41 to 57 minutes for
+     CI's clean runs at ``xtrtol=14``, so with it CI would run past its two hours. A first try
+     at the bench's 75-minute limit was cut off by that limit.
+
+   Neither setting went into CI. ``xtrtol=7``, which ``model_check`` uses for its short
+   records, took 233 to 251 accepted points a cycle against 149 at ``xtrtol=14`` on an earlier
+   netlist. At that ratio the clean runs, 41 to 57 minutes in CI now, would take 66 to
+   91 minutes, which an estimate, not a run, puts past CI's two hours with the rest of CI.
 
    The ``cmp_trip`` bench went on bisecting with the previous step's decisions when a
    transient stopped early. It now counts such transients and prints no trip point if there

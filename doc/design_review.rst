@@ -6,7 +6,8 @@ working concrete cases by hand. The first review (R1 to R11) changed the plan be
 transistor was drawn. The second (S1 to S3) came with the first circuits and is checked against
 them. A third (B1 to B5, V1 to V7) came from the first cut's own runs, and a fourth (C1 to C6)
 from the decks of three later landings. L1 came from a whole-circuit run with an idle input, L2
-from a reading of the stability bench, and L3 from a reading of the sequencer's logic.
+from a reading of the stability bench, L3 from a reading of the sequencer's logic, and L4 from
+a reading of the pending list.
 Each finding keeps the test or run that covers it. Where nothing covers it yet, the table says
 so, and the item stands in ``signoff/pending``.
 
@@ -355,3 +356,9 @@ Later runs
      - serious
      - PD, the only reset, held high while the supplies come up.
      - README ports table, row PD; ``datasheet`` pending
+   * - L4
+     - After the VCM capacitor change moved the clean runs' stops, the met rows
+       ``clean_band_typ`` and ``regulator_power`` were parked as pending.
+     - serious
+     - Both gate CI again until measured. Stops traced to the simulator.
+     - ``clean`` bench; doc/design_notes.rst

@@ -39,9 +39,10 @@ commits after it change only documents and the project's own rows of `signoff/pe
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | stopped at 5.17 us, time step too small (0.71 mV over the 193 measured phases it recorded, diagnosis only) | | | CI |
+| clean band, 200 cycles | 1.0 mV at tt | not measured, so CI fails on it: stopped at 5.17 us, time step too small (0.71 mV over the 193 measured phases it recorded, diagnosis only) | | | CI |
 | clean band, every corner | 1.5 mV | stopped at 5.17 us | stopped at 0.539 us | stopped at 1.024 us | CI |
 | clean band, 5 mismatch samples at tt | 1.5 mV | samples 1 and 2 0.91 and 0.72 mV; samples 3, 4 and 5 stopped at 3.14, 3.44 and 2.70 us | | | CI |
+| clean band and power at `xtrtol=12`, outside CI | 1.0 mV at tt, 1.5 mV, 350 uW | 0.734 mV, 318.4 uW; samples 3 and 4 0.771 and 0.969 mV, samples 1, 2 and 5 stopped | 0.773 mV | 0.880 mV | `signoff sim`, commit 8af70ec with the deck's `xtrtol` at 12 |
 | clean mean error (reported) | none | stopped (samples 1 and 2 +2.1 and +1.6 mV) | stopped | stopped | CI |
 | dirty VREFP mean error | +-20 mV | +3.5 mV | +2.2 mV | +4.4 mV | CI |
 | dirty VREFM mean error | +-20 mV | -2.8 mV | -2.5 mV | -3.0 mV | CI |
@@ -50,7 +51,7 @@ commits after it change only documents and the project's own rows of `signoff/pe
 | dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | CI |
 | VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +0.51 mV | -1.06 mV | +0.92 mV | CI |
 | VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | 16 / 14 | 7 / 23 | CI |
-| regulator power, VDD | 350 uW at tt | stopped with the clean run (318.0 uW over its recorded phases, diagnosis only; samples 1 and 2 317.6 and 318.6 uW) | | | CI |
+| regulator power, VDD | 350 uW at tt | not measured, so CI fails on it: stopped with the clean run (318.0 uW over its recorded phases, diagnosis only; samples 1 and 2 317.6 and 318.6 uW) | | | CI |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin, lowest of three plate states | 45 deg | 76.1 deg | 57.4 deg | 74.7 deg | `stability`, commit a04e947 |
 | CMFB phase margin, lowest of three plate states | 45 deg | 93.2 deg | 68.0 deg | 96.0 deg | `stability`, commit a04e947 |
@@ -76,7 +77,8 @@ schematic and in the drawn core, and every whole-circuit bench simulates the ext
 Before the VCM down capacitor changed, the clean loops held 0.75 mV at tt and 0.82 mV at ff_hot
 over 200 amplify phases (CI of commit a4cfc11). With it, the clean runs at every corner stop
 with a time step too small, the one at tt after 253 of its 268 phases, where its recorded
-phases read 0.71 mV. The loops start from ground in 42 to 53 cycles. The regulator draws about
+phases read 0.71 mV. `clean_band_typ` and `regulator_power`, met then, gate CI again and
+fail until the run at tt finishes. The loops start from ground in 42 to 53 cycles. The regulator draws about
 318 uW from VDD at tt (317.0 uW in CI of commit a4cfc11), now that the MDAC buffers its own
 switch phases on VDDA. `make power` splits the VDD share by block (phase
 generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sources 15.0 uW, over
@@ -102,12 +104,20 @@ setpoint with packets fired both ways (doc/design_notes.rst).
 
 The clean runs at all three corners, three of the five clean mismatch samples and one of the
 eight dirty samples stop with a time step too small in CI, as they did in a clean-clone run of
-commit ffe6964 at the same instants, so those rows have no
-figure and stand in `signoff/pending` as the tool's. In CI of commit a4cfc11 the ss_cold run
-had stopped after 181 phases, reading 0.66 mV, which is only a diagnosis. The stops fall at switching instants, where a
-regenerating loop can make one Newton attempt diverge. The kit's OSDI models do no voltage
-limiting, so the iterate turns into NaN, and ngspice retries every smaller step from that NaN
-instead of from the last accepted point (doc/design_notes.rst).
+commit ffe6964 at the same instants, so those rows have no figure. `clean_band`,
+`clean_band_mismatch` and the two dirty mismatch rows stand in `signoff/pending` as the tool's,
+and `clean_band_typ` and `regulator_power` fail CI. In CI of commit a4cfc11 the ss_cold run had
+stopped after 181 phases, reading 0.66 mV, which is only a diagnosis. The stops fall at
+switching instants, where a regenerating loop can make one Newton attempt diverge. The kit's
+OSDI models do no voltage limiting, so the iterate turns into NaN, and ngspice retries every
+smaller step from that NaN instead of from the last accepted point. The stops at ss_cold and
+ff_hot were traced to that: one attempted step of 98 and 146 ps diverges, at ss_cold in the VCM
+comparator and at ff_hot inside the extracted core, and no node of the VCM down path is out of
+range there. At `xtrtol=10` the run at tt stopped at 1.185 us. At `xtrtol=12` the three corners
+finish (0.734, 0.773 and 0.880 mV, 318.4 uW at tt) and mismatch samples 3 and 4 give 0.771 and
+0.969 mV, while samples 1, 2 and 5 stop. Each run took 97 minutes with eight side by side,
+against 41 to 57 minutes at CI's `xtrtol=14`, which would take CI past its two hours, so CI keeps
+`xtrtol=14` (doc/design_notes.rst).
 
 The Python model (`model/`, doc/model.rst) stands in for those rows. It steps the five loops
 cycle by cycle with parameters from block simulations that its own command bench runs at the
@@ -139,7 +149,8 @@ with the schematic core, stopped with a time step too small at 3.26 us, 158 of i
 phases, so it has no figure. The clean bench at tt on the same commit stopped at 0.84 us.
 
 The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and
-every part of the specification not built yet.
+every part of the specification not built yet. `clean_band_typ` and `regulator_power` are not in
+it: both were met once, so CI fails until they are measured again.
 
 CI simulates about 3,500 whole-circuit cycles: the clean bench at three corners and five
 samples (268 cycles each), the dirty bench at three corners and eight samples (44), the start-up
