@@ -238,7 +238,9 @@ Open: time step too small in long whole-circuit runs
    up and down sequencers and the VCM charger, and a few nodes elsewhere (11 of the 135 in the
    dirty VREFP comparator, 9 in the core).
    None is a node of the VCM down path: its 73.5 fF plate, its 6 um transmission gate and its
-   1 um discharge switch stay in range. At ff_hot the VCM source is not involved at all. Each
+   1 um discharge switch stay in range. At ff_hot 127 of the 131 nodes out of range in the first diverged iterate are in the
+   extracted core, and four are gate nodes of the VCM source's up and down sequencers at 3.5 V;
+   the down path's plate and switches stay in range there too. Each
    attempt runs its 100 iterations without converging, and every retry at an eighth of the step
    starts from NaN in all 2,934 nodes, down to 1.25e-21 s. So the 80 fF capacitor moved where a
    large step meets a regenerating latch, as any change of the deck does. The cause is the
