@@ -77,8 +77,7 @@ schematic and in the drawn core, and every whole-circuit bench simulates the ext
 Before the VCM down capacitor changed, the clean loops held 0.75 mV at tt and 0.82 mV at ff_hot
 over 200 amplify phases (CI of commit a4cfc11). With it, the clean runs at every corner stop
 with a time step too small, the one at tt after 253 of its 268 phases, where its recorded
-phases read 0.71 mV. `clean_band_typ` and `regulator_power`, met then, gate CI again and
-fail until the run at tt finishes. The loops start from ground in 42 to 53 cycles. The regulator draws about
+phases read 0.71 mV. The loops start from ground in 42 to 53 cycles. The regulator draws about
 318 uW from VDD at tt (317.0 uW in CI of commit a4cfc11), now that the MDAC buffers its own
 switch phases on VDDA. `make power` splits the VDD share by block (phase
 generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sources 15.0 uW, over
@@ -104,20 +103,15 @@ setpoint with packets fired both ways (doc/design_notes.rst).
 
 The clean runs at all three corners, three of the five clean mismatch samples and one of the
 eight dirty samples stop with a time step too small in CI, as they did in a clean-clone run of
-commit ffe6964 at the same instants, so those rows have no figure. `clean_band`,
-`clean_band_mismatch` and the two dirty mismatch rows stand in `signoff/pending` as the tool's,
-and `clean_band_typ` and `regulator_power` fail CI. In CI of commit a4cfc11 the ss_cold run had
+commit ffe6964 at the same instants, so those rows have no figure. In CI of commit a4cfc11 the ss_cold run had
 stopped after 181 phases, reading 0.66 mV, which is only a diagnosis. The stops fall at
 switching instants, where a regenerating loop can make one Newton attempt diverge. The kit's
 OSDI models do no voltage limiting, so the iterate turns into NaN, and ngspice retries every
-smaller step from that NaN instead of from the last accepted point. The stops at ss_cold and
-ff_hot were traced to that: one attempted step of 98 and 146 ps diverges, at ss_cold in the VCM
-comparator and at ff_hot inside the extracted core, and no node of the VCM down path is out of
-range there. At `xtrtol=10` the run at tt stopped at 1.185 us. At `xtrtol=12` the three corners
-finish (0.734, 0.773 and 0.880 mV, 318.4 uW at tt) and mismatch samples 3 and 4 give 0.771 and
-0.969 mV, while samples 1, 2 and 5 stop. Each run took 97 minutes with eight side by side,
-against 41 to 57 minutes at CI's `xtrtol=14`, which would take CI past its two hours, so CI keeps
-`xtrtol=14` (doc/design_notes.rst).
+smaller step from that NaN instead of from the last accepted point; the stops at ss_cold and
+ff_hot were traced to that, with no node of the VCM down path out of range (doc/design_notes.rst).
+At `xtrtol=12` the clean runs at all three corners finish (table above), but each took
+97 minutes with eight side by side, against 41 to 57 minutes at CI's `xtrtol=14`, which an
+estimate puts past CI's two hours, so CI keeps `xtrtol=14`.
 
 The Python model (`model/`, doc/model.rst) stands in for those rows. It steps the five loops
 cycle by cycle with parameters from block simulations that its own command bench runs at the
@@ -170,7 +164,10 @@ runs 22 to 24 and the dark start 18. CI took 73 minutes (4,365 s) on this machin
 262 s of it for the four planted faults; the landing CI of commit a4cfc11 took 67 minutes
 (4,012 s). Clean-clone runs of commits d4fe9b1, 586b8ff, 6bfeb2d and 062c13b, on the same
 whole-circuit netlists with nothing else on the machine, took 91, 71, 73 and 79 minutes (5,488,
-4,254, 4,392 and 4,722 s), their longest clean runs 57, 44, 48 and 41 minutes. Why the first ran
+4,254, 4,392 and 4,722 s), their longest clean runs 57, 44, 48 and 41 minutes, and one of
+commit 8af70ec 73 minutes (4,393 s). A clean-clone run of commit 31bf728, the same netlists, with
+one more ngspice run beside it for its first 35 minutes, took 137 minutes (8,219 s), and runs of
+every long bench ran into their time limits there, for a reason not known. Why the first ran
 slower is not known. The CI run of commit ab7788a, the same netlist, did not end within its two
 hours, and its log ends before any check's result, so where its time went is not known
 (doc/design_notes.rst). A 2-core machine cannot run this CI in two hours.
