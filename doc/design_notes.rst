@@ -204,9 +204,7 @@ Open: time step too small in long whole-circuit runs
    ========================================  ==========  ===============================
 
    Samples 1 and 2, which had stopped before, now ran to the end. The clean run at tt and at
-   ff_hot had finished on the netlist before. ``clean_band_typ`` and ``regulator_power``, met
-   then, gate CI again and fail until the run at tt finishes. The ff_hot point of
-   ``clean_band`` stands in ``signoff/pending`` as the tool's. The profile
+   ff_hot had finished on the netlist before. The profile
    bench, run beside that clean-clone run, gives 19.1 and 19.5 CPU-seconds a cycle at tt on the
    new and the earlier netlist, with
    3,503 and 3,495 accepted points over its 22 cycles, so the change moved where the runs stop
@@ -254,14 +252,38 @@ Open: time step too small in long whole-circuit runs
    * ``xtrtol=12``: mismatch samples 1 and 2, which finish at ``xtrtol=14``, stopped at 1.818
      and 3.037 us, and sample 5 at 4.484 us. The runs at tt, ss_cold and ff_hot and samples 3
      and 4 finished: 0.734, 0.773 and 0.880 mV, 318.4 uW at tt, and 0.771 and 0.969 mV. Each
-     took 97 minutes with eight runs side by side on the 8 cores, against 41 to 57 minutes for
-     CI's clean runs at ``xtrtol=14``, so with it CI would run past its two hours. A first try
-     at the bench's 75-minute limit was cut off by that limit.
+     took 97 minutes with eight runs side by side, on a day when the same machine also ran
+     CI's clean runs at ``xtrtol=14`` into their 75-minute limit, so that time was the
+     machine's and not the setting's.
 
-   Neither setting went into CI. ``xtrtol=7``, which ``model_check`` uses for its short
-   records, took 233 to 251 accepted points a cycle against 149 at ``xtrtol=14`` on an earlier
-   netlist. At that ratio the clean runs, 41 to 57 minutes in CI now, would take 66 to
-   91 minutes, which an estimate, not a run, puts past CI's two hours with the rest of CI.
+   Run side by side on one day, the cost of the settings can be compared. The runs below are
+   the clean bench at tt, eight or nine at a time on the 8 cores, ``signoff sim`` on copies of
+   commit 40c5819 (the netlists of 8af70ec) with only the deck's setting changed, extracted
+   core:
+
+   =====================================  ===================  ==========  ========  =========
+   Setting                                Result               Band        Power     Minutes
+   =====================================  ===================  ==========  ========  =========
+   ``xtrtol=14`` (the deck before)        stopped at 5.166 us                        46
+   ``xtrtol=14.5``                        stopped at 5.166 us                        46
+   ``xtrtol=15``                          stopped at 3.406 us                        30
+   ``xtrtol=14`` with KLU                 stopped at 0.325 us                        2
+   ``xtrtol=16``                          finished             0.641 mV    317.5 uW  49
+   ``xtrtol=14``, largest step 0.5 ns     finished             0.774 mV    318.3 uW  49
+   ``xtrtol=13``                          finished             0.878 mV    317.5 uW  49
+   ``xtrtol=13.5``                        finished             0.878 mV    317.5 uW  51
+   ``xtrtol=12``                          finished             0.734 mV    318.4 uW  51
+   =====================================  ===================  ==========  ========  =========
+
+   A run at ``xtrtol=14.2`` was ended unfinished, to free the machine. At 12 the
+   run reproduced the earlier run's figures to the last digit printed. It cost 6%
+   more than the run at 14, which stopped at 96% of its record. The five records that finished
+   spread over 0.24 mV, the numerical scatter of clean decisions near the trip point noted
+   above, and the power over 1 uW. Where a setting finishes is luck in the sense above, so the
+   clean bench runs at ``xtrtol=12``, whose runs at every corner are known to finish, and not
+   at a setting seen to finish at tt alone. Its bench limit went from 75 to 90 minutes.
+   Samples 1, 2 and 5 stop at that setting, so ``clean_band_mismatch`` stays in
+   ``signoff/pending`` as the tool's.
 
    The ``cmp_trip`` bench went on bisecting with the previous step's decisions when a
    transient stopped early. It now counts such transients and prints no trip point if there

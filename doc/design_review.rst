@@ -278,7 +278,7 @@ those runs and readings alone.
        steps (``xtrtol=7``, ``reltol=1e-4``) finished more runs at two to three and a half
        times the time points.
      - serious
-     - CI keeps ``xtrtol=14``. A row whose run stops stays in ``signoff/pending`` with a
+     - The whole-circuit decks run at ``xtrtol=12`` or ``14``. A row whose run stops stays in ``signoff/pending`` with a
        reason that starts with 'tool:' and gives the stop time. The model is to stand in for
        it, checked against short transistor records at every corner, and ``make corners``
        records the long runs at ``reltol=1e-4``.
@@ -360,5 +360,6 @@ Later runs
      - After the VCM capacitor change moved the clean runs' stops, the met rows
        ``clean_band_typ`` and ``regulator_power`` were parked as pending.
      - serious
-     - Both gate CI again until measured. Stops traced to the simulator.
+     - Stops traced to the simulator. The clean bench runs at ``xtrtol=12``, where every
+       corner finishes, for 6% more CPU.
      - ``clean`` bench; doc/design_notes.rst
