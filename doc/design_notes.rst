@@ -283,7 +283,10 @@ Open: time step too small in long whole-circuit runs
    clean bench runs at ``xtrtol=12``, whose runs at every corner are known to finish, and not
    at a setting seen to finish at tt alone. Its bench limit went from 75 to 90 minutes.
    Samples 1, 2 and 5 stop at that setting, so ``clean_band_mismatch`` stays in
-   ``signoff/pending`` as the tool's.
+   ``signoff/pending`` as the tool's. The clean-clone run of ``.ci/run`` on commit 431fc4b gave the same
+   figures and stops at every corner and sample. Its clean runs took 52 to 53 minutes and the
+   whole of CI 100 minutes on the 8 cores, against 73 minutes for commit 8fcf4dc at
+   ``xtrtol=14``, because five clean records now run to the end where two did.
 
    The ``cmp_trip`` bench went on bisecting with the previous step's decisions when a
    transient stopped early. It now counts such transients and prints no trip point if there

@@ -284,7 +284,7 @@ those runs and readings alone.
        records the long runs at ``reltol=1e-4``.
      - ``signoff/pending``; ``model_agreement`` (``model_check`` at every corner, met at
        every corner); the own rows ``model_band`` and
-       ``model_band_mismatch``, which stand in for ``clean_band`` and ``clean_band_mismatch``;
+       ``model_band_mismatch``, which stand in where a clean run stops;
        ``make corners`` in the README
    * - C2
      - The specification's clean comparators met their own rows but were not in the loop. The

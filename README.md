@@ -33,16 +33,17 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 
 Every whole-circuit figure below is on the extracted core (`nenreg_core` drawn, extracted and
 put back into the whole circuit), and every block figure on the schematic. "CI" means the
-sign-off run of `.ci/run` on a clean clone of commit 8fcf4dc with an empty HOME, on this
+sign-off run of `.ci/run` on a clean clone of commit 431fc4b with an empty HOME, on this
 machine's 8 cores (`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures); the
-commits after it change only documents and the project's own rows of `signoff/pending`.
+commits after it change only documents and `signoff/pending`. Its figures of the benches other
+than `clean` equal those of the clean-clone run of commit 8fcf4dc, on the same netlists.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.734 mV | | | `signoff sim`, commit 40c5819 with the deck's `xtrtol` at 12 |
-| clean band, every corner | 1.5 mV | 0.734 mV | 0.773 mV | 0.880 mV | `signoff sim`, commit 8af70ec with the deck's `xtrtol` at 12 |
-| clean band, 5 mismatch samples at tt | 1.5 mV | samples 3 and 4 0.771 and 0.969 mV; samples 1, 2 and 5 stopped at 1.82, 3.04 and 4.48 us | | | `signoff sim`, commit 8af70ec with the deck's `xtrtol` at 12 |
-| clean mean error (reported) | none | +1.06 mV | | | `signoff sim`, commit 40c5819 with the deck's `xtrtol` at 12 |
+| clean band, 200 cycles | 1.0 mV at tt | 0.734 mV | | | CI |
+| clean band, every corner | 1.5 mV | 0.734 mV | 0.773 mV | 0.880 mV | CI |
+| clean band, 5 mismatch samples at tt | 1.5 mV | samples 3 and 4 0.771 and 0.969 mV; samples 1, 2 and 5 stopped at 1.82, 3.04 and 4.48 us | | | CI |
+| clean mean error (reported) | none | +1.06 mV (samples 3 and 4 +2.33 and +4.11 mV) | +1.74 mV | +0.17 mV | CI |
 | dirty VREFP mean error | +-20 mV | +3.5 mV | +2.2 mV | +4.4 mV | CI |
 | dirty VREFM mean error | +-20 mV | -2.8 mV | -2.5 mV | -3.0 mV | CI |
 | dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.206 us; the other seven give -2.6 to +11.1 mV (VREFP) and -8.7 to +5.5 mV (VREFM) | | | CI, post logs |
@@ -50,7 +51,7 @@ commits after it change only documents and the project's own rows of `signoff/pe
 | dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | CI |
 | VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +0.51 mV | -1.06 mV | +0.92 mV | CI |
 | VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | 16 / 14 | 7 / 23 | CI |
-| regulator power, VDD | 350 uW at tt | 318.4 uW | | | `signoff sim`, commit 40c5819 with the deck's `xtrtol` at 12 |
+| regulator power, VDD | 350 uW at tt | 318.4 uW (samples 3 and 4 318.3 and 317.2 uW) | | | CI |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin, lowest of three plate states | 45 deg | 76.1 deg | 57.4 deg | 74.7 deg | `stability`, commit a04e947 |
 | CMFB phase margin, lowest of three plate states | 45 deg | 93.2 deg | 68.0 deg | 96.0 deg | `stability`, commit a04e947 |
@@ -81,7 +82,7 @@ switch phases on VDDA. `make power` splits the VDD share by block (phase
 generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sources 15.0 uW, over
 16 cycles of a warm start) and gives the MDAC's switch drive on VDDA, 40.3 uW
 (doc/design_notes.rst). The mean clean error of a mismatch sample follows its comparators'
-offsets (+2.1 and +1.6 mV in samples 1 and 2, the two that ran to the end) and does not gate.
+offsets (+2.33 and +4.11 mV in samples 3 and 4, the two that ran to the end) and does not gate.
 
 The `stability` bench holds the MDAC in its amplify configuration with the next stage as load
 and opens each of the OTA's loops in series with its closed switches, between the OTA outputs
@@ -151,10 +152,14 @@ each of the two planted faults on `sndr_loss`, of which `packet_unit` stops afte
 simulation. `make profile` gives 9.3 CPU-seconds a cycle at tt on the extracted core, with 159
 accepted and 46 rejected points a cycle, eight runs side by side and one more whole-circuit run
 on the machine (commit ab7788a, whose netlist is CI's), against the 8 that the plan asks. In CI
-the clean runs that ended took 46 to 48 minutes, the start-up runs 22 to 23, the `model_check`
-runs 22 to 24 and the dark start 18. CI took 73 minutes (4,365 s) on this machine's 8 cores,
-262 s of it for the four planted faults; the landing CI of commit a4cfc11 took 67 minutes
-(4,012 s). Clean-clone runs of commits d4fe9b1, 586b8ff, 6bfeb2d and 062c13b, on the same
+of commit 431fc4b the clean runs that ended took 52 to 53 minutes, the start-up runs 28 to 29,
+the `model_check` runs 30 to 31 and the dark start 21, with the model's block simulations
+beside them. That CI took 100 minutes (5,970 s) on this machine's 8 cores, 5,588 s for the rows
+and 357 s for the four planted faults, leaving 20 minutes of CI's two hours; the clean bench at
+`xtrtol=12` runs five of its eight records to the end, where at `xtrtol=14` two did. Before it,
+at `xtrtol=14`, the clean-clone run of commit 8fcf4dc took 73 minutes (4,365 s), the landing CI
+of commit a4cfc11 67 minutes (4,012 s), and the CI of commit 40c5819 115 minutes (6,921 s) on
+the machine that CI ran on. Clean-clone runs of commits d4fe9b1, 586b8ff, 6bfeb2d and 062c13b, on the same
 whole-circuit netlists with nothing else on the machine, took 91, 71, 73 and 79 minutes (5,488,
 4,254, 4,392 and 4,722 s), their longest clean runs 57, 44, 48 and 41 minutes, and one of
 commit 8af70ec 73 minutes (4,393 s). A clean-clone run of commit 31bf728, the same netlists, with
