@@ -278,10 +278,11 @@ those runs and readings alone.
        steps (``xtrtol=7``, ``reltol=1e-4``) finished more runs at two to three and a half
        times the time points.
      - serious
-     - The whole-circuit decks run at ``xtrtol=12`` or ``14``. A row whose run stops stays in ``signoff/pending`` with a
-       reason that starts with 'tool:' and gives the stop time. The model is to stand in for
-       it, checked against short transistor records at every corner, and ``make corners``
-       records the long runs at ``reltol=1e-4``.
+     - The clean and start-up decks run at ``xtrtol=12``, the other whole-circuit decks at
+       ``14`` and ``model_check``'s records at ``7``. A row whose run stops stays in
+       ``signoff/pending`` with a reason that starts with 'tool:' and gives the stop time.
+       The model is to stand in for it, checked against short transistor records at every
+       corner, and ``make corners`` records the long runs at ``reltol=1e-4``.
      - ``signoff/pending``; ``model_agreement`` (``model_check`` at every corner, met at
        every corner); the own rows ``model_band`` and
        ``model_band_mismatch``, which stand in where a clean run stops;
