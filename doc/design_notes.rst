@@ -676,6 +676,14 @@ Well taps broke NBL.a
    with it and left slivers under 1 um. The taps are placed so that their nBuLay lies wholly
    inside the generated one.
 
+Substrate ties under the NMOS gate capacitors
+   LU.b asks every part of an N+ region in PWell to lie within 20 um of a substrate tie. In
+   ``cmp_clean_n`` the nearest other ties are 24.0 um (the cell's corner tie) and 25.3 um (the
+   tie at x = 31.5) from the far corner of the 10 um ``ip`` gate capacitor, from the drawing's
+   coordinates. Each NMOS gate capacitor therefore has a tie under its source pad, joined to
+   the pad on Metal1. The kit's deck tests LU.b on whole N+ shapes, which a plate passes when
+   any part of it is in reach, so its DRC is clean with or without these ties.
+
 Metal4 shorts in the comparators
    Gates dropping to rail tracks and passives rising to them share the rail channel on Metal4,
    and a first draw shorted two comparator nodes to VDD that way. The script records every

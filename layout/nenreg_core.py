@@ -1031,6 +1031,12 @@ def comparator(d, spec):
                 xs, ys = pins[terminal]
                 d.via('Metal1', 'Metal4', xs - 0.15, ys - 0.25, xs + 0.15, ys + 0.25)
                 rise(nets[1], xs, ys)
+            if kind == 'nmos cap':
+                # a substrate tie under the source pad, on its Metal1: every part of the
+                # 10 um N+ plate then lies within 20 um of a tie (LU.b)
+                xs, ys = pins['source']
+                d.pcell('ptap1', x, top - 12.5, w='1u', l='1u')
+                d.box('Metal1', xs - 0.13, top - 11.55, xs + 0.13, ys)
         elif kind in ('ptap', 'ntap'):
             d.pcell(kind + '1', x, top - 2.5, w='1u', l='1u')
             d.via('Metal1', 'Metal4', x + 0.25, top - 2.15, x + 0.75, top - 1.85)
