@@ -288,6 +288,31 @@ Open: time step too small in long whole-circuit runs
    whole of CI 100 minutes on the 8 cores, against 73 minutes for commit 8fcf4dc at
    ``xtrtol=14``, because five clean records now run to the end where two did.
 
+   The substrate ties under the clean VREFP comparator's NMOS gate capacitors (see Layout)
+   change the extracted core in five entries: the source area of one device whose terminals
+   are all on VSS, and four wiring capacitances to VSS, each by under 0.2% (16 aF of the
+   21 fF on ``ip`` and on ``in``). The profile bench, one run on each netlist side by side,
+   took 24,452 and 24,564 Newton iterations for its 22 cycles, with 3,503 accepted points in
+   both. The stops moved again. The clean-clone run of ``.ci/run`` on commit 8837c3c gave
+   these; none was traced:
+
+   ========================================  ==========  ===============================
+   Run                                       Stop        Node named by ngspice
+   ========================================  ==========  ===============================
+   ``clean`` at ff_hot                       1.204 us    ``vsetp_c``
+   ``clean`` samples 2 and 4                 0.317 and   none, ``vsetm_c``
+                                             0.505 us
+   ``startup`` at tt                         2.025 us    ``vsetp_c``
+   ``startup`` at ff_hot                     1.604 us    ``vsetp_c``
+   ``dirty`` at ss_cold                      0.420 us    none
+   ``idle`` at ss_cold                       0.500 us    none
+   ========================================  ==========  ===============================
+
+   Clean sample 5 and dirty sample 7, which had stopped, ran to the end. ``signoff sim
+   signoff/nenreg.toml idle --corner ss_cold`` on commit e2e85f0, on the same machine, ran
+   to the end with the figures of the CI before (-1.06 mV, 16 up and 14 down packets) where
+   commit 8837c3c stops at 0.500 us, so the netlist moved the stops and the machine did not.
+
    The ``cmp_trip`` bench went on bisecting with the previous step's decisions when a
    transient stopped early. It now counts such transients and prints no trip point if there
    was one, so the row fails.
@@ -871,6 +896,9 @@ Model agreement at tt
    and 13.4% at ff_hot (``signoff sim`` of ``model_check``). The row is met at every corner
    now, but a figure that moves this far with the record's details says more about a 60-phase
    peak-to-peak than about the model.
+   On the core with the substrate ties (commit 8837c3c) the row reads 17.7% at tt (model
+   0.490 mV, transistors 0.596 mV), 15.3% at ss_cold and 13.2% at ff_hot (``signoff sim`` of
+   ``model_check``): the model's figures are the same, and the records moved.
 
 The planted packet-unit slip moves no figure of the model
    The plan's model fault writes the clean VREFP up capacitor of ``qsrc_bidir`` as 4.5 pF

@@ -71,7 +71,7 @@ First review
        to 55% on the band.
      - serious
      - The model runs noiseless for the agreement row. Noise enters the SNDR figure only.
-     - ``model_check`` at every corner, row ``model_agreement`` (15.7, 4.6 and 13.4% at tt,
+     - ``model_check`` at every corner, row ``model_agreement`` (17.7, 15.3 and 13.2% at tt,
        ss_cold and ff_hot)
    * - R7
      - Every release of PD ran the chargers, even with the reservoirs at their setpoints, and
@@ -90,7 +90,8 @@ First review
      - A charger gated only by the sequencer fired twice and overshot about 21 mV at ff_hot.
      - minor
      - Each charger packet is also gated by the raw decision inside ``qsrc_start``.
-     - ``startup`` bench at ff_hot
+     - ``dark`` bench at ff_hot, rows ``dark_start_p`` and ``dark_start_m``; the ``startup``
+       bench at ff_hot stops at 1.604 us and is pending as the tool's
    * - R10
      - 31 uW cannot buy 100 uV of preamplifier noise.
      - minor
@@ -361,6 +362,7 @@ Later runs
      - After the VCM capacitor change moved the clean runs' stops, the met rows
        ``clean_band_typ`` and ``regulator_power`` were parked as pending.
      - serious
-     - Stops traced to the simulator. The clean bench runs at ``xtrtol=12``, where every
-       corner finishes, for 6% more CPU.
+     - Stops traced to the simulator. The clean bench runs at ``xtrtol=12``, for 6% more CPU;
+       on the present core its run at tt finishes and holds 0.611 mV, and its run at ff_hot
+       stops, so ``clean_band`` is pending as the tool's.
      - ``clean`` bench; doc/design_notes.rst

@@ -33,25 +33,29 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 
 Every whole-circuit figure below is on the extracted core (`nenreg_core` drawn, extracted and
 put back into the whole circuit), and every block figure on the schematic. "CI" means the
-sign-off run of `.ci/run` on a clean clone of commit 431fc4b with an empty HOME, on this
+sign-off run of `.ci/run` on a clean clone of commit 8837c3c with an empty HOME, on this
 machine's 8 cores (`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures); the
-commits after it change only documents and `signoff/pending`. Its figures of the benches other
-than `clean` equal those of the clean-clone run of commit 8fcf4dc, on the same netlists.
+commits after it change only documents and `signoff/pending`. On that machine the long runs
+took about 1.7 times as long as in earlier CI runs, and the ones that ran into their benches'
+time limits were run again with `signoff sim` on the same commit, with the limits quadrupled in
+a scratch copy of `signoff/nenreg.toml`; the rows name those runs. That CI ended SIGNOFF FAIL
+on those time-outs and on the stops of the rows now in `signoff/pending`. Its figures of the
+block benches and the model equal those of the clean-clone run of commit 431fc4b.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.734 mV | | | CI |
-| clean band, every corner | 1.5 mV | 0.734 mV | 0.773 mV | 0.880 mV | CI |
-| clean band, 5 mismatch samples at tt | 1.5 mV | samples 3 and 4 0.771 and 0.969 mV; samples 1, 2 and 5 stopped at 1.82, 3.04 and 4.48 us | | | CI |
-| clean mean error (reported) | none | +1.06 mV (samples 3 and 4 +2.33 and +4.11 mV) | +1.74 mV | +0.17 mV | CI |
-| dirty VREFP mean error | +-20 mV | +3.5 mV | +2.2 mV | +4.4 mV | CI |
-| dirty VREFM mean error | +-20 mV | -2.8 mV | -2.5 mV | -3.0 mV | CI |
-| dirty means, 8 samples, 3 sigma | +-20 mV | sample 7 stopped at 0.206 us; the other seven give -2.6 to +11.1 mV (VREFP) and -8.7 to +5.5 mV (VREFM) | | | CI, post logs |
-| start-up to the clean band, `xtrtol=12` | 300 cycles | 53 cycles | 45 cycles | 42 cycles | CI |
-| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.80 / -1.89 mV | CI |
-| VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +0.51 mV | -1.06 mV | +0.92 mV | CI |
-| VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | 16 / 14 | 7 / 23 | CI |
-| regulator power, VDD | 350 uW at tt | 318.4 uW (samples 3 and 4 318.3 and 317.2 uW) | | | CI |
+| clean band, 200 cycles | 1.0 mV at tt | 0.611 mV | | | CI |
+| clean band, every corner | 1.5 mV | 0.611 mV | 0.760 mV | stopped at 1.204 us | tt and ff_hot CI; ss_cold `signoff sim` |
+| clean band, 5 mismatch samples at tt | 1.5 mV | sample 5 0.826 mV; samples 2 and 4 stopped at 0.317 and 0.505 us; samples 1 and 3 had not ended at the bench's 90-minute limit | | | CI |
+| clean mean error (reported) | none | +1.06 mV (sample 5 +6.47 mV) | +1.76 mV | stopped | tt and ff_hot CI; ss_cold `signoff sim` |
+| dirty VREFP mean error | +-20 mV | +3.45 mV | stopped at 0.420 us | +4.43 mV | ss_cold CI; tt and ff_hot `signoff sim` |
+| dirty VREFM mean error | +-20 mV | -2.79 mV | stopped at 0.420 us | -2.98 mV | ss_cold CI; tt and ff_hot `signoff sim` |
+| dirty means, 8 samples, 3 sigma | +-20 mV | -3.3 to +11.0 mV (VREFP), -8.9 to +5.1 mV (VREFM) | | | samples 2 to 8 CI, sample 1 `signoff sim`; post logs |
+| start-up to the clean band, `xtrtol=12` | 300 cycles | stopped at 2.025 us | 45 cycles | stopped at 1.604 us | CI |
+| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.82 / -1.88 mV | `signoff sim` |
+| VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +1.39 mV | stopped at 0.500 us | +1.13 mV | CI |
+| VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | stopped | 7 / 23 | CI |
+| regulator power, VDD | 350 uW at tt | 318.6 uW (sample 5 317.2 uW) | | | CI |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin, lowest of three plate states | 45 deg | 76.1 deg | 57.4 deg | 74.7 deg | `stability`, commit a04e947 |
 | CMFB phase margin, lowest of three plate states | 45 deg | 93.2 deg | 68.0 deg | 96.0 deg | `stability`, commit a04e947 |
@@ -64,7 +68,7 @@ than `clean` equal those of the clean-clone run of commit 8fcf4dc, on the same n
 | clean preamplifier noise (stretch) | 100 uV | 79 / 55 uV | 68 / 37 uV | 93 / 129 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
 | SNDR loss, Nyquist sine at -1 dBFS, model | 1.5 dB | 0.10 dB | 0.29 dB | 0.43 dB | CI, `model` |
 | SNDR loss at -0.5 dBFS (reported) | none | 0.21 dB | 0.29 dB | 9.57 dB | CI, `model` |
-| model agreement, clean band over 60 phases | 25% | 15.7% (0.490 against 0.581 mV) | 4.6% (0.521 / 0.547 mV) | 13.4% (0.706 / 0.622 mV) | CI, `model_check` |
+| model agreement, clean band over 60 phases | 25% | 17.7% (0.490 against 0.596 mV) | 15.3% (0.521 / 0.615 mV) | 13.2% (0.706 / 0.624 mV) | `signoff sim`, `model_check` |
 | clean band, model, 200 cycles | 1.5 mV (own rows) | 0.52 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | CI, `model` |
 | clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | 0.52 to 0.65 mV (mean errors +0.2 to +5.6 mV) | | | CI, `model` |
 | start-up at `reltol=1e-4` | 300 cycles | 54 cycles | 51 cycles | 42 cycles | `make corners`, commit 41179cf |
@@ -76,13 +80,14 @@ The clean comparators with their integrating preamplifiers now decide both clean
 schematic and in the drawn core, and every whole-circuit bench simulates the extracted core.
 Before the VCM down capacitor changed, the clean loops held 0.75 mV at tt and 0.82 mV at ff_hot
 over 200 amplify phases (CI of commit a4cfc11). With it, the clean bench runs at `xtrtol=12`
-and holds 0.73 mV at tt, 0.77 mV at ss_cold and 0.88 mV at ff_hot. The loops start from ground in 42 to 53 cycles. The regulator draws about
-318.4 uW from VDD at tt (317.0 uW in CI of commit a4cfc11), now that the MDAC buffers its own
+and holds 0.61 mV at tt and 0.76 mV at ss_cold; at ff_hot the run stops at 1.204 us. At ss_cold the loops
+start from ground in 45 cycles; the start-up runs at tt and ff_hot stop. The regulator draws about
+318.6 uW from VDD at tt (317.0 uW in CI of commit a4cfc11), now that the MDAC buffers its own
 switch phases on VDDA. `make power` splits the VDD share by block (phase
 generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sources 15.0 uW, over
 16 cycles of a warm start) and gives the MDAC's switch drive on VDDA, 40.3 uW
 (doc/design_notes.rst). The mean clean error of a mismatch sample follows its comparators'
-offsets (+2.33 and +4.11 mV in samples 3 and 4, the two that ran to the end) and does not gate.
+offsets (+6.47 mV in sample 5, the one that ran to the end) and does not gate.
 
 The `stability` bench holds the MDAC in its amplify configuration with the next stage as load
 and opens each of the OTA's loops in series with its closed switches, between the OTA outputs
@@ -97,16 +102,20 @@ signoff/nenreg.toml stability --corner tt,ss_cold,ff_hot` on commit a04e947.
 
 With an idle input (D = 0 every cycle) both bottom plates stay on VCM through the amplify
 phase, and the MDAC pushes up to 29 fC a cycle into VCM. The VCM source's 80 fF down packet
-(47 to 55 fC) outweighs that at every corner, so the `idle` bench holds VCM within 1.1 mV of its
-setpoint with packets fired both ways (doc/design_notes.rst).
+(47 to 55 fC) outweighs that at every corner, so the `idle` bench holds VCM within 1.4 mV of its
+setpoint at tt and ff_hot with packets fired both ways; its run at ss_cold stops at 0.500 us
+(doc/design_notes.rst).
 
-Three of the five clean mismatch samples and one of the eight dirty samples stop with a time
-step too small, so those rows have no figure. The stops fall at switching instants, where a regenerating loop can make one Newton attempt diverge. The kit's
+The clean runs at ff_hot and in samples 2 and 4, the start-up runs at tt and ff_hot, and the
+dirty and idle runs at ss_cold stop with a time step too small, so those rows have no figure at
+that corner. The stops fall at switching instants, where a regenerating loop can make one Newton attempt diverge. The kit's
 OSDI models do no voltage limiting, so the iterate turns into NaN, and ngspice retries every
 smaller step from that NaN instead of from the last accepted point; the stops at ss_cold and
 ff_hot were traced to that, with no node of the VCM down path out of range (doc/design_notes.rst).
-At the clean bench's former `xtrtol=14` the runs at every corner stopped; at `xtrtol=12` they
-finish, and a run at tt took 51 minutes with eight side by side, 6% more than at 14.
+Any change of the netlist moves them: on the core before its two substrate ties under the
+clean VREFP comparator's gate capacitors (a change of four wiring capacitances by under 0.2%)
+the clean, start-up, dirty and idle runs finished at every corner, and clean samples 1, 2 and
+5 and dirty sample 7 stopped.
 
 The Python model (`model/`, doc/model.rst) stands in for the clean mismatch row. It steps the five loops
 cycle by cycle with parameters from block simulations that its own command bench runs at the
@@ -116,8 +125,8 @@ on the extracted core), their `.noise` estimate, and the reservoirs read from th
 netlist. Its rows `model_band` and `model_band_mismatch` hold the 200-cycle band to 1.5 mV at
 every corner and over the five samples. `model_check` compares the noiseless model with a short
 whole-circuit record of its own at each corner, started from that record's rails after 25 phases:
-within 25% at every corner, 15.7% at tt. Over the clean bench's 200 cycles the model reads
-0.52 mV at tt with a mean error of +0.87 mV, where the transistor run reads 0.73 mV and
+within 25% at every corner, 17.7% at tt. Over the clean bench's 200 cycles the model reads
+0.52 mV at tt with a mean error of +0.87 mV, where the transistor run reads 0.61 mV and
 +1.06 mV. Near full scale the MDAC pushes charge into VREFP_D, which has no down
 source, so at ff_hot a Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.43 dB at -1 dBFS, where
 the row is judged (doc/design_notes.rst, `signoff/pending`). The model's figures are CI's, and
@@ -129,7 +138,7 @@ ff_hot with `reltol=1e-4` (`benches/corners.toml`), about 40 CPU-seconds a cycle
 by side. On commit 41179cf every run finished. The start-up bench took 54, 51 and 42 cycles at
 tt, ss_cold and ff_hot, against 55, 45 and 43 at the CI setting, and the clean bench held
 0.61 mV at ss_cold and 0.67 mV at ff_hot over its 200 phases, against 0.77 and 0.88 mV at the
-clean bench's `xtrtol=12` and `reltol=1e-3` on the later netlist. The start-up runs took about
+clean bench's `xtrtol=12` and `reltol=1e-3` on the netlist of commit 431fc4b. The start-up runs took about
 75 minutes and the clean runs 155 and 165 minutes, with other work on the machine.
 
 `make sine` (the clean bench on a full-scale sine at 127/256 of the clock) on commit 941d501,
@@ -151,7 +160,13 @@ CI: three corners and five samples for `model`, three corners for `model_check`,
 each of the two planted faults on `sndr_loss`, of which `packet_unit` stops after its packet
 simulation. `make profile` gives 9.3 CPU-seconds a cycle at tt on the extracted core, with 159
 accepted and 46 rejected points a cycle, eight runs side by side and one more whole-circuit run
-on the machine (commit ab7788a, whose netlist is CI's), against the 8 that the plan asks. In CI
+on the machine (commit ab7788a), against the 8 that the plan asks. The profile bench run once
+on commit e2e85f0 and once on commit 8837c3c, side by side beside CI, took 395 and 390
+CPU-seconds for its 22 cycles, with 3,503 accepted points in both, so the substrate ties left
+the cost of a cycle as it was. The clean-clone run of commit 8837c3c took 145 minutes (8,726 s)
+on this session's machine, where its clean run at tt took 89 minutes; the clean runs at ss_cold
+and in samples 1 and 3, the dirty runs at tt, ff_hot and in sample 1, the dark start and the
+three `model_check` runs ran into their benches' time limits. In CI
 of commit 431fc4b the clean runs that ended took 52 to 53 minutes, the start-up runs 28 to 29,
 the `model_check` runs 30 to 31 and the dark start 21, with the model's block simulations
 beside them. That CI took 100 minutes (5,970 s) on this machine's 8 cores, 5,588 s for the rows
