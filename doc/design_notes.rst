@@ -107,6 +107,24 @@ CI ran past two hours
    folders), so the project's own rows now come with the longest runs first. ``make check``
    prints the machine's cores and the time sign-off starts.
 
+   Those limits failed met rows on a slower machine. There ``make profile`` gave 16.6
+   CPU-seconds a cycle on commit 3295067, with the same 159 accepted and 46 rejected points a
+   cycle as on commit ab7788a, and one profile run alone 297 CPU-seconds for its 22 cycles.
+   The clean-clone run of commit 8837c3c took 145 minutes there. Its dirty runs at tt, ff_hot
+   and in sample 1, the dark start and the three ``model_check`` runs ran into their limits,
+   and so did clean samples 1 and 3. Run again with ``signoff sim``, they all finish:
+
+   * clean at tt and samples 1 and 3, three side by side: 78 minutes each on commit 3295067;
+   * clean at ss_cold: 92 minutes on commit 8837c3c, beside other runs;
+   * dirty at ff_hot: 27 minutes; the dark start: 32; ``model_check``: 41, three side by side.
+
+   The two samples ended normally, with as many accepted points as the run at tt (53,684 and
+   53,515 against 53,657), so they were slow and did not crawl. The limits are now about 1.25
+   to 1.9 times those runs (clean 115 minutes, ``model_check`` 70, start-up 65, dark 50,
+   dirty 40, idle 30), so that a slow machine fails no met row by a time-out. A crawling
+   clean run now holds CI for up to 115 minutes, and none has been seen. On such a machine the
+   whole CI takes longer than its two hours (see the clean-clone run in the README).
+
 Open: time step too small in long whole-circuit runs
    In the CI runs since commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``) the clean runs at
    ss_cold (2.94 us) and ff_hot (2.26 us), four of the five clean mismatch samples and all
@@ -281,7 +299,8 @@ Open: time step too small in long whole-circuit runs
    spread over 0.24 mV, the numerical scatter of clean decisions near the trip point noted
    above, and the power over 1 uW. Where a setting finishes is luck in the sense above, so the
    clean bench runs at ``xtrtol=12``, whose runs at every corner are known to finish, and not
-   at a setting seen to finish at tt alone. Its bench limit went from 75 to 90 minutes.
+   at a setting seen to finish at tt alone. Its bench limit went from 75 to 90 minutes, and later
+   to 115 ("CI ran past two hours" above).
    Samples 1, 2 and 5 stop at that setting, so ``clean_band_mismatch`` stays in
    ``signoff/pending`` as the tool's. The clean-clone run of ``.ci/run`` on commit 431fc4b gave the same
    figures and stops at every corner and sample. Its clean runs took 52 to 53 minutes and the

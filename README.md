@@ -46,7 +46,7 @@ block benches and the model equal those of the clean-clone run of commit 431fc4b
 |---|---|---|---|---|---|
 | clean band, 200 cycles | 1.0 mV at tt | 0.611 mV | | | CI |
 | clean band, every corner | 1.5 mV | 0.611 mV | 0.760 mV | stopped at 1.204 us | tt and ff_hot CI; ss_cold `signoff sim` |
-| clean band, 5 mismatch samples at tt | 1.5 mV | sample 5 0.826 mV; samples 2 and 4 stopped at 0.317 and 0.505 us; samples 1 and 3 had not ended at the bench's 90-minute limit | | | CI |
+| clean band, 5 mismatch samples at tt | 1.5 mV | samples 1, 3 and 5 0.684, 0.782 and 0.826 mV; samples 2 and 4 stopped at 0.317 and 0.505 us | | | samples 2, 4 and 5 CI; samples 1 and 3 `signoff sim` of commit 3295067 |
 | clean mean error (reported) | none | +1.06 mV (sample 5 +6.47 mV) | +1.76 mV | stopped | tt and ff_hot CI; ss_cold `signoff sim` |
 | dirty VREFP mean error | +-20 mV | +3.45 mV | stopped at 0.420 us | +4.43 mV | ss_cold CI; tt and ff_hot `signoff sim` |
 | dirty VREFM mean error | +-20 mV | -2.79 mV | stopped at 0.420 us | -2.98 mV | ss_cold CI; tt and ff_hot `signoff sim` |
@@ -166,7 +166,10 @@ CPU-seconds for its 22 cycles, with 3,503 accepted points in both, so the substr
 the cost of a cycle as it was. The clean-clone run of commit 8837c3c took 145 minutes (8,726 s)
 on this session's machine, where its clean run at tt took 89 minutes; the clean runs at ss_cold
 and in samples 1 and 3, the dirty runs at tt, ff_hot and in sample 1, the dark start and the
-three `model_check` runs ran into their benches' time limits. In CI
+three `model_check` runs ran into their benches' time limits of then. On that machine `make
+profile` gives 16.6 CPU-seconds a cycle on commit 3295067, 1.8 times the 9.3 above with the
+same points a cycle, and the benches' limits are now set from its runs (doc/design_notes.rst);
+the CI run of commit 3295067 did not end within its two hours. In CI
 of commit 431fc4b the clean runs that ended took 52 to 53 minutes, the start-up runs 28 to 29,
 the `model_check` runs 30 to 31 and the dark start 21, with the model's block simulations
 beside them. That CI took 100 minutes (5,970 s) on this machine's 8 cores, 5,588 s for the rows
