@@ -34,13 +34,14 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 Every whole-circuit figure below is on the extracted core (`nenreg_core` drawn, extracted and
 put back into the whole circuit), and every block figure on the schematic. "CI" means the
 sign-off run of `.ci/run` on a clean clone of commit 8837c3c with an empty HOME, on this
-machine's 8 cores (`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures); the
-commits after it change only documents and `signoff/pending`. On that machine the long runs
-took about 1.7 times as long as in earlier CI runs, and the ones that ran into their benches'
-time limits were run again with `signoff sim` on the same commit, with the limits quadrupled in
-a scratch copy of `signoff/nenreg.toml`; the rows name those runs. That CI ended SIGNOFF FAIL
-on those time-outs and on the stops of the rows now in `signoff/pending`. Its figures of the
-block benches and the model equal those of the clean-clone run of commit 431fc4b.
+machine's 8 cores (`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures).
+Its runs that ran into the time limits of then were run again with `signoff sim`, and the rows
+name those runs. The clean-clone run of commit a4a6eeb, the same netlists with the benches'
+limits raised, ran every one of them to the end on the same machine, with the figures of those
+`signoff sim` runs, the same 65 figures where both CI runs gave one, and the same stops: SIGNOFF OPEN for nenreg, on the rows in `signoff/pending` only, SIGNOFF PASS
+for nenreg_core, exit 0 after 143 minutes (8,574 s), longer than CI's two hours. The commits
+after it change only documents. The figures of the block benches and the model in the run of
+commit 8837c3c equal those of the clean-clone run of commit 431fc4b.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -169,7 +170,8 @@ and in samples 1 and 3, the dirty runs at tt, ff_hot and in sample 1, the dark s
 three `model_check` runs ran into their benches' time limits of then. On that machine `make
 profile` gives 16.6 CPU-seconds a cycle on commit 3295067, 1.8 times the 9.3 above with the
 same points a cycle, and the benches' limits are now set from its runs (doc/design_notes.rst);
-the CI run of commit 3295067 did not end within its two hours. In CI
+the CI run of commit 3295067 did not end within its two hours, and the clean-clone run of
+commit a4a6eeb there took 143 minutes (8,574 s), 134 of them for the rows. In CI
 of commit 431fc4b the clean runs that ended took 52 to 53 minutes, the start-up runs 28 to 29,
 the `model_check` runs 30 to 31 and the dark start 21, with the model's block simulations
 beside them. That CI took 100 minutes (5,970 s) on this machine's 8 cores, 5,588 s for the rows
