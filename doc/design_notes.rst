@@ -123,7 +123,8 @@ CI ran past two hours
    to 1.9 times those runs (clean 115 minutes, ``model_check`` 70, start-up 65, dark 50,
    dirty 40, idle 30), so that a slow machine fails no met row by a time-out. A crawling
    clean run now holds CI for up to 115 minutes, and none has been seen. On such a machine the
-   whole CI takes longer than its two hours (see the clean-clone run in the README).
+   whole CI takes longer than its two hours: the clean-clone run of commit a4a6eeb ran every
+   record to its end or its stop and ended with exit 0 after 143 minutes (8,574 s).
 
 Open: time step too small in long whole-circuit runs
    In the CI runs since commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``) the clean runs at
