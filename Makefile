@@ -7,6 +7,7 @@ VVP = build/nenreg_seq.vvp
 PYTHON_EXE ?= python3
 CORE_GDS = build/gds/nenreg_core.gds
 CORE_LVS = build/layout/nenreg_core.spice
+CORE_MERGED = build/extracted/nenreg_core_merged.spice
 CORE_CELLS = cells/nenreg_core.spice cells/cmp_clean_n.spice cells/cmp_clean_p.spice \
   cells/qsrc_bidir.spice cells/xover_bank.spice
 RTL = rtl/nenreg_seq.sv rtl/nenreg_seq_cosim.sv
@@ -33,8 +34,9 @@ $(LOOP_BREAK): benches/loop_break.py cells/mdac.spice cells/ota.spice
 	@mkdir -p $(dir $@)
 	$(PYTHON) benches/loop_break.py $@
 
-# drawn core: layout, and the LVS reference without wire estimates
-core: $(CORE_GDS) $(CORE_LVS)
+# drawn core: layout, the LVS reference without wire estimates, and the extracted netlist that
+# the whole-circuit benches simulate: Magic's, with its parallel fingers merged
+core: $(CORE_GDS) $(CORE_LVS) $(CORE_MERGED)
 
 $(CORE_GDS): layout/nenreg_core.py
 	@mkdir -p $(dir $@)
@@ -43,6 +45,10 @@ $(CORE_GDS): layout/nenreg_core.py
 $(CORE_LVS): layout/lvs_netlist.py $(CORE_CELLS)
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/lvs_netlist.py $@
+
+$(CORE_MERGED): $(CORE_GDS) $(CORE_LVS) layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/nenreg_core.toml nenreg_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/nenreg_core.spice $@
 
 core-png: $(CORE_GDS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \

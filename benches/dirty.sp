@@ -17,7 +17,7 @@ VDEC0 dec0_s 0 0
 set num_threads=1
 set xtrtol=14
 save vdd phi2e vrefp_d vrefm_d
-tran 0.1n 880n 0 1n uic
+tran 0.1n 680n 0 1n uic
 wrdata dirty.dat v(phi2e) v(vrefp_d) v(vrefm_d) v(vdd)
 .endc
 .end

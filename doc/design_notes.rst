@@ -126,6 +126,37 @@ CI ran past two hours
    whole CI takes longer than its two hours: the clean-clone run of commit a4a6eeb ran every
    record to its end or its stop and ended with exit 0 after 143 minutes (8,574 s).
 
+   The whole-circuit runs are now cheaper, with no device, row or gate changed:
+
+   * The benches simulate the extracted core with its parallel fingers merged
+     (``layout/merge_fingers.py``, written by ``make core``): Magic's 554 MOS fingers become
+     396 instances with ``m``, each carrying the mean of its fingers' junction areas and
+     perimeters, which the model takes linearly. On the netlists of commit adcb4c9, eight
+     profile runs side by side took 301.6 CPU-seconds for their 22 cycles on Magic's netlist
+     (mean of three) and 263.7 on the merged one (mean of three), 13% less, with 24,564 and
+     24,702 Newton iterations. On the merged netlist the idle bench gives +1.11 and +1.41 mV at
+     ff_hot and tt with 8/22 and 10/20 up and down packets, against +1.13 and +1.39 mV with
+     7/23 and 10/20 in the clean-clone run of commit a4a6eeb (``signoff sim``, one run each).
+     In mismatch samples the kit scales the threshold and mobility deviations by
+     1/sqrt(m w l), which the merged instance keeps; its width and length deviations (4 nm
+     and 2 nm sigma) are one draw for all its fingers, so those two are larger than drawn.
+   * The clean bench settles for 50 cycles and not 60, and runs at ``xtrtol=14`` like the
+     other whole-circuit benches, which cost 6% less than 12 (the table under "Open: time step
+     too small in long whole-circuit runs"); which setting
+     runs past the stops changes with the netlist. The dirty bench measures 20 cycles and not
+     30. The records behind both windows are under "Settling cycles against a 3-sigma offset".
+
+   Tried on the same netlists and not taken:
+
+   * ``chgtol=1e-13``: 32% fewer Newton iterations in the profile bench, but the idle bench
+     at ff_hot read +43.95 mV on Magic's netlist and +43.43 mV on the merged one, against
+     +1.13 mV: the looser charge tolerance moves the VCM comparators' decisions.
+   * KLU: 3% less on the merged netlist (two profile runs in the same eight), and it breaks
+     ``.noise``, so it would be set deck by deck.
+   * A shorter ``model_check`` window: on the records of commit a4a6eeb, 45, 40 and 30
+     measured cycles in place of 60 give 27.0, 32.2 and 11.0% at tt and up to 31% at the
+     other corners, against the row's 25%.
+
 Open: time step too small in long whole-circuit runs
    In the CI runs since commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``) the clean runs at
    ss_cold (2.94 us) and ff_hot (2.26 us), four of the five clean mismatch samples and all
@@ -299,9 +330,10 @@ Open: time step too small in long whole-circuit runs
    more than the run at 14, which stopped at 96% of its record. The five records that finished
    spread over 0.24 mV, the numerical scatter of clean decisions near the trip point noted
    above, and the power over 1 uW. Where a setting finishes is luck in the sense above, so the
-   clean bench runs at ``xtrtol=12``, whose runs at every corner are known to finish, and not
-   at a setting seen to finish at tt alone. Its bench limit went from 75 to 90 minutes, and later
-   to 115 ("CI ran past two hours" above).
+   clean bench ran at ``xtrtol=12``, whose runs at every corner were known to finish on that
+   netlist, and not at a setting seen to finish at tt alone. The merged-finger netlist ("CI ran
+   past two hours" above) voids what was known, and the bench is back at 14. Its bench limit
+   went from 75 to 90 minutes, and later to 115.
    Samples 1, 2 and 5 stop at that setting, so ``clean_band_mismatch`` stays in
    ``signoff/pending`` as the tool's. The clean-clone run of ``.ci/run`` on commit 431fc4b gave the same
    figures and stops at every corner and sample. Its clean runs took 52 to 53 minutes and the
@@ -353,10 +385,15 @@ Settling cycles against a 3-sigma offset
    the rails then walked in at 0.12 mV (VREFP_C, down packets) and about 0.07 mV a cycle
    (VREFM_C, up packets) and sat in their band from cycle 22. A 3-sigma trip point of
    ``cmp_clean_n`` (1.17 mV sigma) is 3.5 mV away, 30 to 50 cycles at those rates, so the clean
-   bench now settles for 60 cycles before its 200 measured ones. The dirty bench measures 30
-   cycles after 6. In its record at tt on commit 941d501 the means moved by at most 0.5 mV
-   when the window was moved to 3, 7 or 10 settling cycles or cut to 20 measured ones
+   bench settles for 50 cycles before its 200 measured ones. In the records of the clean-clone
+   run of commit a4a6eeb, the five that ran to their ends give the same band with the window
+   opening after 45, 50, 55 or 60 cycles (0.611, 0.760, 0.684, 0.782 and 0.826 mV at tt,
+   ss_cold and samples 1, 3 and 5); sample 1 needs 40 (0.987 mV after 30). The dirty bench
+   measures 20 cycles after 6. In its record at tt on commit 941d501 the means moved by at most
+   0.5 mV when the window was moved to 3, 7 or 10 settling cycles or cut to 20 measured ones
    (3.51 to 3.85 mV on VREFP, -2.53 to -3.29 mV on VREFM), under a tenth of the 16 mV margin.
+   In the ten dirty records of commit a4a6eeb that ran to their ends, 20 measured cycles in
+   place of 30 move the means by at most 0.56 mV (VREFM in sample 5, -4.67 to -4.11 mV).
 
 Operating point of the phase generator failed at ss_cold
    The latches in the kit cells have no unique DC solution. Whole-circuit decks start with

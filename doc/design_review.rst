@@ -314,11 +314,11 @@ those runs and readings alone.
    * - C5
      - CI fitted its two hours only because most long runs stopped early.
      - serious
-     - The dirty bench already ran 6 plus 30 cycles, fewer than the 10 plus 40 proposed, and
-       stays so. The clean bench's settling grew from 30 to 60 cycles, so that a clean rail can
-       walk to a 3-sigma comparator trip point before the measured window. With more long runs
-       now finishing, CI of commit c407db0 took 106 minutes on 8 cores for about 3,200
-       whole-circuit cycles.
+     - The dirty bench runs 6 plus 20 cycles, fewer than the 10 plus 40 proposed. The clean
+       bench's settling is 50 cycles, so that a clean rail can walk to a 3-sigma comparator
+       trip point before the measured window. The benches simulate the extracted core with its
+       parallel fingers merged, 13% cheaper in the profile bench (doc/design_notes.rst, "CI
+       ran past two hours").
      - CI wall time and whole-circuit cycles, in the README; the start-up and dark records are
        now 111 and 101 cycles, to make room for the model's benches
    * - C6

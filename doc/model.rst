@@ -30,7 +30,7 @@ negative hysteresis widens the loop's limit cycle. With decimation N the clean c
 decide every Nth cycle and the sources repeat the last decision.
 
 The start-up shorts, the chargers and the pull-down packet of VREFP_D are left out. The model
-starts with every rail at its setpoint and the shorts open, and the 60 settling cycles of the
+starts with every rail at its setpoint and the shorts open, and the 50 settling cycles of the
 clean bench take up the walk to the comparators' trip points.
 
 The VCM draw depends on the code and the input level but not on the VCM rail's own level. In
@@ -95,7 +95,7 @@ Benches and rows
 ``model`` runs the block simulations and then:
 
 * ``band_mv``, the noiseless clean band over the 200 cycles and codes of the clean bench after
-  its 60 settling cycles, and ``band_noise_mv`` with comparator noise drawn from a fixed seed;
+  its 50 settling cycles, and ``band_noise_mv`` with comparator noise drawn from a fixed seed;
 * ``band_nN_mv``, the noiseless band with decimation N from 1 to 16;
 * ``sndr_loss_db``, the SNDR of a 4,096-point coherent sine at bin 2,047 (24.99 MHz at
   50 MS/s), -1 dBFS, through a 1.5-bit first stage and an ideal 9-bit back end that share the

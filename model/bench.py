@@ -16,9 +16,9 @@ import numpy as np
 from model import loops, pipeline
 from model.spice import ROOT, BlockError, environment, gen_codes, read_wrdata, run_deck
 
-# The clean bench's first PHI2E falls in cycle 5 (121 ns); its band covers 200 phases after 60.
+# The clean bench's first PHI2E falls in cycle 5 (121 ns); its band covers 200 phases after 50.
 FIRST_PHASE_CYCLE = 5
-SETTLING = 60
+SETTLING = 50
 MEASURED = 200
 CODE_CYCLES = 340
 

@@ -3,7 +3,7 @@ import numpy as np
 
 from post.waves import MeasurementError, crossings, nonoverlap, run_post, sample
 
-SETTLING_CYCLES = 60
+SETTLING_CYCLES = 50
 MEASURED_CYCLES = 200
 SETPOINT_V = 0.95 - 0.25
 COLUMNS = ["phi2e", "vrefp_c", "vrefm_c", "phi1", "phi2", "ivdd", "vdd"]

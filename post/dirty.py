@@ -4,7 +4,7 @@ import numpy as np
 from post.waves import MeasurementError, crossings, run_post
 
 SETTLING_CYCLES = 6
-MEASURED_CYCLES = 30
+MEASURED_CYCLES = 20
 SETPOINT_P = 0.95
 SETPOINT_M = 0.25
 COLUMNS = ["phi2e", "vrefp_d", "vrefm_d", "vdd"]

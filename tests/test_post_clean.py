@@ -27,7 +27,7 @@ def test_band_and_mean_of_known_record():
     values = np.full(270, 0.3e-3)
     values[75] = 0.9e-3   # inside the measured window
     values[80] = -0.1e-3
-    values[55] = 5e-3     # settling cycle, must be ignored
+    values[45] = 5e-3     # settling cycle, must be ignored
     result = clean.measure(synthetic(270, values))
     assert result["band_mv"] == pytest.approx(1.0, abs=1e-6)
     assert result["mean_error_mv"] == pytest.approx(0.3 + (0.6 - 0.4) / 200, abs=1e-6)

@@ -36,9 +36,19 @@ def test_settling_cycles_are_left_out():
     assert result["p_mean_error_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_cycles_after_the_window_are_left_out():
+    # the window ends at the 27th amplify phase (6 settling and 20 measured cycles after the first)
+    result = dirty.measure(synthetic(40, lambda t, p: np.where(t > 28 * PERIOD, 0.5, 0.95),
+                                     lambda t, p: np.full_like(t, 0.25)))
+    assert result["p_mean_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    shifted = dirty.measure(synthetic(40, lambda t, p: np.where(t > 20 * PERIOD, 0.96, 0.95),
+                                      lambda t, p: np.full_like(t, 0.25)))
+    assert 0.0 < shifted["p_mean_error_mv"] < 10.0
+
+
 def test_short_record_fails():
     with pytest.raises(MeasurementError):
-        dirty.measure(synthetic(30, lambda t, p: np.full_like(t, 0.95), lambda t, p: np.full_like(t, 0.25)))
+        dirty.measure(synthetic(26, lambda t, p: np.full_like(t, 0.95), lambda t, p: np.full_like(t, 0.25)))
 
 
 def test_missing_file_fails(tmp_path):
