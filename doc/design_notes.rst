@@ -157,6 +157,16 @@ CI ran past two hours
      measured cycles in place of 60 give 27.0, 32.2 and 11.0% at tt and up to 31% at the
      other corners, against the row's 25%.
 
+   The clean-clone run of ``.ci/run`` on commit 9b1c994, with nothing else on the 8 cores, took
+   106 minutes (6,352 s): 5,858 s for the rows and 460 s for the four planted faults. Its clean
+   runs that ended took 58 to 62 minutes and its dirty runs 6 to 8. More records run to their
+   ends than before (the last table under "Open: time step too small in long whole-circuit
+   runs"), so the saving shows less in the total than in a run.
+   ``model_agreement`` moved from 15.3 to 26.7% at ss_cold on the merged netlist, against the
+   row's 25%: the model's band there went from 0.521 to 0.663 mV and the transistors' from
+   0.615 to 0.524 mV. It is listed as missed in ``signoff/pending``; which block parameter moved
+   is not yet traced.
+
 Open: time step too small in long whole-circuit runs
    In the CI runs since commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``) the clean runs at
    ss_cold (2.94 us) and ff_hot (2.26 us), four of the five clean mismatch samples and all
@@ -364,6 +374,20 @@ Open: time step too small in long whole-circuit runs
    signoff/nenreg.toml idle --corner ss_cold`` on commit e2e85f0, on the same machine, ran
    to the end with the figures of the CI before (-1.06 mV, 16 up and 14 down packets) where
    commit 8837c3c stops at 0.500 us, so the netlist moved the stops and the machine did not.
+
+   The merged fingers ("CI ran past two hours" above) moved them again. The clean-clone run of
+   ``.ci/run`` on commit 9b1c994 gave these, none traced, and ran every other whole-circuit
+   record to its end, the clean bench at every corner among them:
+
+   ========================================  ==========  ===============================
+   Run                                       Stop        Node named by ngspice
+   ========================================  ==========  ===============================
+   ``clean`` samples 3 and 5                 0.485 and   none
+                                             1.026 us
+   ``startup`` at ss_cold                    1.206 us    ``vsetp_c``
+   ``model``, sample 1, block simulation     0.306 us    ``ckc``
+   ``cmp_servo``
+   ========================================  ==========  ===============================
 
    The ``cmp_trip`` bench went on bisecting with the previous step's decisions when a
    transient stopped early. It now counts such transients and prints no trip point if there

@@ -362,7 +362,7 @@ Later runs
      - After the VCM capacitor change moved the clean runs' stops, the met rows
        ``clean_band_typ`` and ``regulator_power`` were parked as pending.
      - serious
-     - Stops traced to the simulator. The clean bench runs at ``xtrtol=12``, for 6% more CPU;
-       on the present core its run at tt finishes and holds 0.611 mV, and its run at ff_hot
-       stops, so ``clean_band`` is pending as the tool's.
+     - Stops traced to the simulator. On the present netlist (merged fingers, ``xtrtol=14``)
+       the clean runs at every corner finish, 0.740 mV at tt, and samples 3 and 5 stop, so
+       ``clean_band_mismatch`` is pending as the tool's.
      - ``clean`` bench; doc/design_notes.rst

@@ -32,31 +32,28 @@ Background Monitoring in 16nm", section "Fully Dynamic Discrete Time Regulator".
 ## Results
 
 Every whole-circuit figure below is on the extracted core (`nenreg_core` drawn, extracted and
-put back into the whole circuit), and every block figure on the schematic. "CI" means the
-sign-off run of `.ci/run` on a clean clone of commit 8837c3c with an empty HOME, on this
-machine's 8 cores (`build/signoff/nenreg/report.json` and `spec/table.md` hold its figures).
-Its runs that ran into the time limits of then were run again with `signoff sim`, and the rows
-name those runs. The clean-clone run of commit a4a6eeb, the same netlists with the benches'
-limits raised, ran every one of them to the end on the same machine, with the figures of those
-`signoff sim` runs, the same 65 figures where both CI runs gave one, and the same stops: SIGNOFF OPEN for nenreg, on the rows in `signoff/pending` only, SIGNOFF PASS
-for nenreg_core, exit 0 after 143 minutes (8,574 s), longer than CI's two hours. The commits
-after it change only documents. The figures of the block benches and the model in the run of
-commit 8837c3c equal those of the clean-clone run of commit 431fc4b.
+put back into the whole circuit, its parallel fingers merged), and every block figure on the
+schematic. "CI" means the sign-off run of `.ci/run` on a clean clone of commit 9b1c994 with an
+empty HOME, on this machine's 8 cores (`build/signoff/nenreg/report.json` and
+`spec/table.md` hold its figures): SIGNOFF OPEN for nenreg, on the rows in `signoff/pending`
+only, and SIGNOFF PASS for nenreg_core. The commits after it change only `signoff/pending` and
+documents. The block benches' figures equal those of the clean-clone run of commit a4a6eeb,
+whose whole-circuit runs simulated Magic's netlist without merged fingers.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| clean band, 200 cycles | 1.0 mV at tt | 0.611 mV | | | CI |
-| clean band, every corner | 1.5 mV | 0.611 mV | 0.760 mV | stopped at 1.204 us | tt and ff_hot CI; ss_cold `signoff sim` |
-| clean band, 5 mismatch samples at tt | 1.5 mV | samples 1, 3 and 5 0.684, 0.782 and 0.826 mV; samples 2 and 4 stopped at 0.317 and 0.505 us | | | samples 2, 4 and 5 CI; samples 1 and 3 `signoff sim` of commit 3295067 |
-| clean mean error (reported) | none | +1.06 mV (sample 5 +6.47 mV) | +1.76 mV | stopped | tt and ff_hot CI; ss_cold `signoff sim` |
-| dirty VREFP mean error | +-20 mV | +3.45 mV | stopped at 0.420 us | +4.43 mV | ss_cold CI; tt and ff_hot `signoff sim` |
-| dirty VREFM mean error | +-20 mV | -2.79 mV | stopped at 0.420 us | -2.98 mV | ss_cold CI; tt and ff_hot `signoff sim` |
-| dirty means, 8 samples, 3 sigma | +-20 mV | -3.3 to +11.0 mV (VREFP), -8.9 to +5.1 mV (VREFM) | | | samples 2 to 8 CI, sample 1 `signoff sim`; post logs |
-| start-up to the clean band, `xtrtol=12` | 300 cycles | stopped at 2.025 us | 45 cycles | stopped at 1.604 us | CI |
-| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.82 / -1.88 mV | `signoff sim` |
-| VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +1.39 mV | stopped at 0.500 us | +1.13 mV | CI |
-| VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | stopped | 7 / 23 | CI |
-| regulator power, VDD | 350 uW at tt | 318.6 uW (sample 5 317.2 uW) | | | CI |
+| clean band, 200 cycles | 1.0 mV at tt | 0.740 mV | | | CI |
+| clean band, every corner | 1.5 mV | 0.740 mV | 0.768 mV | 0.682 mV | CI |
+| clean band, 5 mismatch samples at tt | 1.5 mV | samples 1, 2 and 4 0.632, 0.688 and 0.612 mV; samples 3 and 5 stopped at 0.485 and 1.026 us | | | CI |
+| clean mean error (reported) | none | +1.02 mV (samples +1.43 to +2.89 mV) | +1.81 mV | +0.32 mV | CI |
+| dirty VREFP mean error, 20 cycles | +-20 mV | +3.64 mV | +2.33 mV | +4.57 mV | CI |
+| dirty VREFM mean error, 20 cycles | +-20 mV | -2.64 mV | -1.34 mV | -2.84 mV | CI |
+| dirty means, 8 samples, 3 sigma | +-20 mV | -3.8 to +11.4 mV (VREFP), -8.3 to +4.7 mV (VREFM) | | | CI |
+| start-up to the clean band, `xtrtol=12` | 300 cycles | 53 cycles | stopped at 1.206 us | 42 cycles | CI |
+| dark start, VREFP_C and VREFM_C error after 100 cycles | +-5 mV (own rows) | | | -1.78 / -1.98 mV | CI |
+| VCM mean error, idle input with D = 0, 30 cycles | +-10 mV (own row) | +1.41 mV | -1.09 mV | +1.11 mV | CI |
+| VCM up / down packets in those 30 cycles | at least 1 each (own rows) | 10 / 20 | 16 / 14 | 8 / 22 | CI |
+| regulator power, VDD | 350 uW at tt | 319.3 uW (samples 318.8 to 319.4 uW) | | | CI |
 | MDAC switch drive, VDDA (reported) | none | 40.3 uW | | | `make power`, commit c407db0 |
 | OTA phase margin, lowest of three plate states | 45 deg | 76.1 deg | 57.4 deg | 74.7 deg | `stability`, commit a04e947 |
 | CMFB phase margin, lowest of three plate states | 45 deg | 93.2 deg | 68.0 deg | 96.0 deg | `stability`, commit a04e947 |
@@ -67,11 +64,11 @@ commit 8837c3c equal those of the clean-clone run of commit 431fc4b.
 | clean comparators, hysteresis n / p | 0.05 mV (own rows) | -0.014 / 0.002 mV | 0.020 / 0.004 mV | 0.002 / 0.011 mV | CI, `cmp_clean` |
 | clean comparator offset sigma, 4 samples | 2 mV (own rows) | 1.17 mV n, 1.09 mV p | | | CI, `cmp_clean` |
 | clean preamplifier noise (stretch) | 100 uV | 79 / 55 uV | 68 / 37 uV | 93 / 129 uV | CI, `noise`, .noise estimate, VREFP / VREFM |
-| SNDR loss, Nyquist sine at -1 dBFS, model | 1.5 dB | 0.10 dB | 0.29 dB | 0.43 dB | CI, `model` |
-| SNDR loss at -0.5 dBFS (reported) | none | 0.21 dB | 0.29 dB | 9.57 dB | CI, `model` |
-| model agreement, clean band over 60 phases | 25% | 17.7% (0.490 against 0.596 mV) | 15.3% (0.521 / 0.615 mV) | 13.2% (0.706 / 0.624 mV) | `signoff sim`, `model_check` |
-| clean band, model, 200 cycles | 1.5 mV (own rows) | 0.52 mV (0.72 mV with noise) | 0.55 mV (0.81) | 0.63 mV (0.88) | CI, `model` |
-| clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | 0.52 to 0.65 mV (mean errors +0.2 to +5.6 mV) | | | CI, `model` |
+| SNDR loss, Nyquist sine at -1 dBFS, model | 1.5 dB | 0.09 dB | 0.26 dB | 0.45 dB | CI, `model` |
+| SNDR loss at -0.5 dBFS (reported) | none | 0.18 dB | 0.35 dB | 9.55 dB | CI, `model` |
+| model agreement, clean band over 60 phases | 25% | 11.9% (0.486 against 0.552 mV) | missed: 26.7% (0.663 / 0.524 mV) | 13.0% (0.728 / 0.644 mV) | CI, `model_check` |
+| clean band, model, 200 cycles | 1.5 mV (own rows) | 0.58 mV (0.76 mV with noise) | 0.55 mV (0.85) | 0.52 mV (0.87) | CI, `model` |
+| clean band, model, 5 mismatch samples at tt | 1.5 mV (own row) | samples 2 to 5 0.53 to 0.55 mV (mean errors -1.44 to +1.28 mV); sample 1 stopped in its comparator block simulation at 0.306 us | | | CI, `model` |
 | start-up at `reltol=1e-4` | 300 cycles | 54 cycles | 51 cycles | 42 cycles | `make corners`, commit 41179cf |
 | clean band at `reltol=1e-4` | 1.5 mV | | 0.61 mV (mean +2.31 mV, 242.1 uW) | 0.67 mV (mean +0.44 mV, 438.1 uW) | `make corners`, commit 41179cf |
 | sequencer testbench, reset test | 0 | 0 failures, 0 unknown outputs | | | CI, Icarus |
@@ -80,15 +77,16 @@ commit 8837c3c equal those of the clean-clone run of commit 431fc4b.
 The clean comparators with their integrating preamplifiers now decide both clean loops, in the
 schematic and in the drawn core, and every whole-circuit bench simulates the extracted core.
 Before the VCM down capacitor changed, the clean loops held 0.75 mV at tt and 0.82 mV at ff_hot
-over 200 amplify phases (CI of commit a4cfc11). With it, the clean bench runs at `xtrtol=12`
-and holds 0.61 mV at tt and 0.76 mV at ss_cold; at ff_hot the run stops at 1.204 us. At ss_cold the loops
-start from ground in 45 cycles; the start-up runs at tt and ff_hot stop. The regulator draws about
-318.6 uW from VDD at tt (317.0 uW in CI of commit a4cfc11), now that the MDAC buffers its own
+over 200 amplify phases (CI of commit a4cfc11). Now the clean bench, at `xtrtol=14`, holds
+0.74 mV at tt, 0.77 mV at ss_cold and 0.68 mV at ff_hot. At tt and ff_hot the loops start from
+ground in 53 and 42 cycles; the start-up run at ss_cold stops. The regulator draws about
+319.3 uW from VDD at tt (317.0 uW in CI of commit a4cfc11), now that the MDAC buffers its own
 switch phases on VDDA. `make power` splits the VDD share by block (phase
 generator 103.6 uW, core 96.1 uW, dirty and VCM comparators 88.3 uW, their sources 15.0 uW, over
 16 cycles of a warm start) and gives the MDAC's switch drive on VDDA, 40.3 uW
 (doc/design_notes.rst). The mean clean error of a mismatch sample follows its comparators'
-offsets (+6.47 mV in sample 5, the one that ran to the end) and does not gate.
+offsets (+1.43 to +2.89 mV in samples 1, 2 and 4, the ones that ran to the end) and does not
+gate.
 
 The `stability` bench holds the MDAC in its amplify configuration with the next stage as load
 and opens each of the OTA's loops in series with its closed switches, between the OTA outputs
@@ -103,20 +101,17 @@ signoff/nenreg.toml stability --corner tt,ss_cold,ff_hot` on commit a04e947.
 
 With an idle input (D = 0 every cycle) both bottom plates stay on VCM through the amplify
 phase, and the MDAC pushes up to 29 fC a cycle into VCM. The VCM source's 80 fF down packet
-(47 to 55 fC) outweighs that at every corner, so the `idle` bench holds VCM within 1.4 mV of its
-setpoint at tt and ff_hot with packets fired both ways; its run at ss_cold stops at 0.500 us
-(doc/design_notes.rst).
+(47 to 55 fC) outweighs that at every corner, so the `idle` bench holds VCM within 1.5 mV of its
+setpoint at every corner with packets fired both ways (doc/design_notes.rst).
 
-The clean runs at ff_hot and in samples 2 and 4, the start-up runs at tt and ff_hot, and the
-dirty and idle runs at ss_cold stop with a time step too small, so those rows have no figure at
-that corner. The stops fall at switching instants, where a regenerating loop can make one Newton attempt diverge. The kit's
+The clean runs in samples 3 and 5, the start-up run at ss_cold and the model's comparator block
+simulation in sample 1 stop with a time step too small, so those rows have no figure there. The stops fall at switching instants, where a regenerating loop can make one Newton attempt diverge. The kit's
 OSDI models do no voltage limiting, so the iterate turns into NaN, and ngspice retries every
 smaller step from that NaN instead of from the last accepted point; the stops at ss_cold and
 ff_hot were traced to that, with no node of the VCM down path out of range (doc/design_notes.rst).
-Any change of the netlist moves them: on the core before its two substrate ties under the
-clean VREFP comparator's gate capacitors (a change of four wiring capacitances by under 0.2%)
-the clean, start-up, dirty and idle runs finished at every corner, and clean samples 1, 2 and
-5 and dirty sample 7 stopped.
+Any change of the netlist moves them: on Magic's netlist without merged fingers the clean run
+at ff_hot and in samples 2 and 4, the start-up runs at tt and ff_hot and the dirty and idle runs
+at ss_cold stopped, and clean samples 3 and 5 and the start-up run at ss_cold finished.
 
 The Python model (`model/`, doc/model.rst) stands in for the clean mismatch row. It steps the five loops
 cycle by cycle with parameters from block simulations that its own command bench runs at the
@@ -124,12 +119,13 @@ same corner and mismatch sample: packets of each source, the MDAC's draw from ea
 and after XO against code and input, the comparators' trip points and hysteresis (the clean ones
 on the extracted core), their `.noise` estimate, and the reservoirs read from the extracted
 netlist. Its rows `model_band` and `model_band_mismatch` hold the 200-cycle band to 1.5 mV at
-every corner and over the five samples. `model_check` compares the noiseless model with a short
-whole-circuit record of its own at each corner, started from that record's rails after 25 phases:
-within 25% at every corner, 17.7% at tt. Over the clean bench's 200 cycles the model reads
-0.52 mV at tt with a mean error of +0.87 mV, where the transistor run reads 0.61 mV and
-+1.06 mV. Near full scale the MDAC pushes charge into VREFP_D, which has no down
-source, so at ff_hot a Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.43 dB at -1 dBFS, where
+every corner and over the four samples whose block simulations finish. `model_check` compares
+the noiseless model with a short whole-circuit record of its own at each corner, started from
+that record's rails after 25 phases: 11.9% at tt and 13.0% at ff_hot, and 26.7% at ss_cold,
+over the row's 25% and listed as missed in `signoff/pending`. Over the clean bench's 200 cycles
+the model reads 0.58 mV at tt with a mean error of +0.89 mV, where the transistor run reads
+0.74 mV and +1.02 mV. Near full scale the MDAC pushes charge into VREFP_D, which has no down
+source, so at ff_hot a Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.45 dB at -1 dBFS, where
 the row is judged (doc/design_notes.rst, `signoff/pending`). The model's figures are CI's, and
 equal those that the model bench and `model_check` gave before it, one corner at a time by
 `signoff sim`.
@@ -149,45 +145,25 @@ phases, so it has no figure. The clean bench at tt on the same commit stopped at
 The pending list, `signoff/pending`, holds every row that is not met or not yet measured, and
 every part of the specification not built yet.
 
-CI simulates about 3,500 whole-circuit cycles: the clean bench at three corners and five
-samples (268 cycles each), the dirty bench at three corners and eight samples (44), the start-up
+CI simulates about 3,300 whole-circuit cycles: the clean bench at three corners and five
+samples (258 cycles each), the dirty bench at three corners and eight samples (34), the start-up
 bench at three corners (111, at `xtrtol=12`), the dark start at ff_hot (101), the idle bench at
 three corners (48) and the model check's own records at three corners (92, at `xtrtol=7`), less
-what the stopped runs skip. The start-up and dark records were cut from 151 cycles, which moved
-no figure of the CI records of commit 1fc141b by more than 0.07 mV or one cycle. Each model
-bench also runs about 285 CPU-seconds of block simulations (in CI at tt: packets 39, draw 130,
-comparators 112 and noise 4, up to three side by side, one ngspice thread each), 17 times in
-CI: three corners and five samples for `model`, three corners for `model_check`, and three for
-each of the two planted faults on `sndr_loss`, of which `packet_unit` stops after its packet
-simulation. `make profile` gives 9.3 CPU-seconds a cycle at tt on the extracted core, with 159
-accepted and 46 rejected points a cycle, eight runs side by side and one more whole-circuit run
-on the machine (commit ab7788a), against the 8 that the plan asks. The profile bench run once
-on commit e2e85f0 and once on commit 8837c3c, side by side beside CI, took 395 and 390
-CPU-seconds for its 22 cycles, with 3,503 accepted points in both, so the substrate ties left
-the cost of a cycle as it was. The clean-clone run of commit 8837c3c took 145 minutes (8,726 s)
-on this session's machine, where its clean run at tt took 89 minutes; the clean runs at ss_cold
-and in samples 1 and 3, the dirty runs at tt, ff_hot and in sample 1, the dark start and the
-three `model_check` runs ran into their benches' time limits of then. On that machine `make
-profile` gives 16.6 CPU-seconds a cycle on commit 3295067, 1.8 times the 9.3 above with the
-same points a cycle, and the benches' limits are now set from its runs (doc/design_notes.rst);
-the CI run of commit 3295067 did not end within its two hours, and the clean-clone run of
-commit a4a6eeb there took 143 minutes (8,574 s), 134 of them for the rows. In CI
-of commit 431fc4b the clean runs that ended took 52 to 53 minutes, the start-up runs 28 to 29,
-the `model_check` runs 30 to 31 and the dark start 21, with the model's block simulations
-beside them. That CI took 100 minutes (5,970 s) on this machine's 8 cores, 5,588 s for the rows
-and 357 s for the four planted faults, leaving 20 minutes of CI's two hours; the clean bench at
-`xtrtol=12` runs five of its eight records to the end, where at `xtrtol=14` two did. Before it,
-at `xtrtol=14`, the clean-clone run of commit 8fcf4dc took 73 minutes (4,365 s), the landing CI
-of commit a4cfc11 67 minutes (4,012 s), and the CI of commit 40c5819 115 minutes (6,921 s) on
-the machine that CI ran on. Clean-clone runs of commits d4fe9b1, 586b8ff, 6bfeb2d and 062c13b, on the same
-whole-circuit netlists with nothing else on the machine, took 91, 71, 73 and 79 minutes (5,488,
-4,254, 4,392 and 4,722 s), their longest clean runs 57, 44, 48 and 41 minutes, and one of
-commit 8af70ec 73 minutes (4,393 s). A clean-clone run of commit 31bf728, the same netlists, with
-one more ngspice run beside it for its first 35 minutes, took 137 minutes (8,219 s), and runs of
-every long bench ran into their time limits there, for a reason not known. Why the first ran
-slower is not known. The CI run of commit ab7788a, the same netlist, did not end within its two
-hours, and its log ends before any check's result, so where its time went is not known
-(doc/design_notes.rst). A 2-core machine cannot run this CI in two hours.
+what the stopped runs skip. Each model bench also runs about 600 CPU-seconds of block simulations
+(at tt in the clean-clone run of commit a4a6eeb: packets 90, draw 281, comparators 233 and noise
+9, up to three side by side, one ngspice thread each), 17 times in CI: three corners and five
+samples for `model`, three corners for `model_check`, and three for each of the two planted
+faults on `sndr_loss`, of which `packet_unit` stops after its packet simulation. The benches
+simulate the extracted core with its parallel fingers merged, 396 instances for Magic's 554.
+Eight profile runs side by side on this machine took 301.6 CPU-seconds for their 22 cycles on
+Magic's netlist and 263.7 on the merged one (means of three; the netlists of commit adcb4c9),
+13.7 and 12.0 CPU-seconds a cycle, against the 8 that the plan asks. CI of commit 9b1c994 took
+106 minutes (6,352 s) on this machine's 8 cores: 5,858 s for the rows, with its clean runs
+that ended taking 58 to 62 minutes, and 460 s for the four planted faults. In an earlier
+session, on an 8-core machine of the same kind, `make profile` gave 16.6 CPU-seconds a cycle
+(commit 3295067), and the clean-clone run of commit a4a6eeb, before the fingers were merged and
+the clean and dirty windows cut, took 143 minutes (8,574 s) (doc/design_notes.rst, "CI ran past
+two hours"). A 2-core machine cannot run this CI in two hours.
 
 ## Blocks
 
