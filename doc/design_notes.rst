@@ -163,9 +163,7 @@ CI ran past two hours
    ends than before (the last table under "Open: time step too small in long whole-circuit
    runs"), so the saving shows less in the total than in a run.
    ``model_agreement`` moved from 15.3 to 26.7% at ss_cold on the merged netlist, against the
-   row's 25%: the model's band there went from 0.521 to 0.663 mV and the transistors' from
-   0.615 to 0.524 mV. It is listed as missed in ``signoff/pending``; which block parameter moved
-   is not yet traced.
+   row's 25% (traced under "Model agreement missed at ss_cold on the merged netlist").
 
 Open: time step too small in long whole-circuit runs
    In the CI runs since commit 72ee8b3 (``xtrtol=14``, ``rshunt=1e12``) the clean runs at
@@ -980,6 +978,87 @@ Model agreement at tt
    On the core with the substrate ties (commit 8837c3c) the row reads 17.7% at tt (model
    0.490 mV, transistors 0.596 mV), 15.3% at ss_cold and 13.2% at ff_hot (``signoff sim`` of
    ``model_check``): the model's figures are the same, and the records moved.
+
+Model agreement missed at ss_cold on the merged netlist
+   With the core's fingers merged, ``model_agreement`` at ss_cold went from 15.3% to 26.7%
+   against the row's 25%. We ran ``model_check`` at ss_cold on both netlists and at tt and
+   ff_hot on the merged one (``signoff sim`` on commit 79cdd77, Magic's netlist named in a
+   scratch copy of ``signoff/nenreg.toml``), which gave the CI figures again. Then we ran the
+   loops offline on the stored block parameters and records. A record does not depend on the
+   model, so every variant below is judged on the same four records: the merged netlist at tt,
+   ss_cold and ff_hot, and Magic's netlist at ss_cold.
+
+   Only the comparator block differs between the two netlists. Its clean trip points moved by
+   0.012 and 0.015 mV and its hysteresis by at most 0.03 mV, about one servo step. The
+   reservoirs, packets, draw and noise agree to the printed digit. Exchanging parameters and
+   records shows that the record carries the move:
+
+   ======================  ===============  ===============
+   model band              Magic's record   merged record
+   ======================  ===============  ===============
+   Magic's parameters      0.521 mV         0.751 mV
+   merged parameters       0.460 mV         0.663 mV
+   transistors             0.615 mV         0.524 mV
+   ======================  ===============  ===============
+
+   The model's first sample is the record's own rails. On the merged record VREFM_C stands
+   3.006 mV below its setpoint at the 25th phase, against 2.709 mV on Magic's. From there the
+   model's VREFM_C settles about its own trip point (-2.68 mV) and never comes back below
+   -2.82 mV, so the first sample alone takes the model's band from 0.455 mV (the other 59
+   phases) to 0.663 mV.
+
+   The model's rails sit where the servo puts the trip points, and the transistors' do not.
+   Over the window the model's VREFM_C is 0.11 to 0.13 mV above the record's at every corner
+   (-2.705 against -2.834 mV at ss_cold, -2.137 against -2.269 mV at tt, -1.984 against
+   -2.098 mV at ff_hot), and its VREFP_C 0.05 to 0.08 mV below. Reading each clean decision
+   from the packet that follows it, the record's VREFM_C loop trips at about -2.79 mV at
+   ss_cold and -2.26 mV at tt, against servo trip points of -2.677 and -2.115 mV, and its
+   VREFP_C loop at about -0.72 and -1.16 mV, against -0.783 and -1.237 mV. Its decisions
+   overlap by up to 0.16 mV (VREFM_C at ss_cold), and the trip after an up packet lies 0.03 to
+   0.11 mV above the trip after a down one.
+
+   The transistors' band moved as any 60-phase peak-to-peak of these loops moves with its
+   details. Opening the window at phases 20 to 27 instead of 25 gives the merged ss_cold record
+   0.48 to 0.78 mV and the model 0.46 to 0.66 mV. Magic's record holds 0.615 mV over those
+   starts while the model goes from 0.43 to 0.59 mV, and at tt the record holds 0.552 mV
+   against 0.44 to 0.61 mV. Moving both clean trip points of Magic's parameters by up to 50 uV
+   either way gives 0.41 to 0.63 mV on Magic's record and 0.66 to 0.83 mV on the merged one.
+
+   A simulation of the drawn core alone, its two clean loops closed on their own packets with
+   the phase generator's clocks and a slow triangular current drawn from each rail (a scratch
+   deck of 120 cycles, not kept in the project), gives the loops' trip points without the
+   MDAC or the crossover bank. Each trip point is the level that best splits the decisions
+   read from the comparator's outputs against the rail at the fall of PHI2E:
+
+   ================  =============  =============  =============  =============
+   netlist, corner   VREFP_C servo  VREFP_C loop   VREFM_C servo  VREFM_C loop
+   ================  =============  =============  =============  =============
+   merged, tt        -1.237 mV      -1.165 mV      -2.115 mV      -2.272 mV
+   merged, ss_cold   -0.783 mV      -0.715 mV      -2.677 mV      -2.761 mV
+   merged, ff_hot    -1.810 mV      -1.751 mV      -1.960 mV      -2.081 mV
+   Magic's, ss_cold  -0.795 mV      -0.661 mV      -2.662 mV      -2.727 mV
+   ================  =============  =============  =============  =============
+
+   So the shift belongs to the clean loops themselves. What in them moves it is not traced.
+   The comparator inputs' 5 kohm and 1.2 pF lag the packets and the step at XO, but that lag
+   does not give it (first attempt below). Attempts, each on the four records (merged tt,
+   ss_cold and ff_hot, Magic's ss_cold):
+
+   1. The clean comparators decide on the rail less the part of this cycle's step at XO and of
+      the last packet that their inputs have not yet seen: 0.35 to 0.40 and 0.04 to 0.09 of
+      each, from an input time constant of about 6 ns and the phase generator's timing: 29.7,
+      38.3, 13.3 and 15.3%.
+   2. Clean trip points from the closed-loop simulation over its first 40 cycles, a third of
+      the run: 1.8, 0.7, 24.9 and 33.4%.
+   3. The same over 120 cycles: 16.5, 12.4, 25.04 and 33.4%. A run took about 14 minutes of
+      one core at ss_cold, against 110 CPU-seconds for the whole comparator block, and CI runs
+      the block simulations 17 times with about 4 minutes to spare.
+
+   At tt the trip points of the second and third attempts differ by 4 uV, and the figure by
+   15 points, so no measurement of the trip points makes this row hold with margin. None of
+   the attempts is in the model, and the row stays missed at 26.7%. The loops' trip points
+   are still the right parameters for the model's clean comparators, and taking them in needs
+   CI time for 17 closed-loop runs.
 
 The planted packet-unit slip moves no figure of the model
    The plan's model fault writes the clean VREFP up capacitor of ``qsrc_bidir`` as 4.5 pF

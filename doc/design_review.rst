@@ -6,8 +6,8 @@ working concrete cases by hand. The first review (R1 to R11) changed the plan be
 transistor was drawn. The second (S1 to S3) came with the first circuits and is checked against
 them. A third (B1 to B5, V1 to V7) came from the first cut's own runs, and a fourth (C1 to C6)
 from the decks of three later landings. L1 came from a whole-circuit run with an idle input, L2
-from a reading of the stability bench, L3 from a reading of the sequencer's logic, and L4 from
-a reading of the pending list.
+from a reading of the stability bench, L3 from a reading of the sequencer's logic, L4 from
+a reading of the pending list, and L5 from a trace of the model check at ss_cold.
 Each finding keeps the test or run that covers it. Where nothing covers it yet, the table says
 so, and the item stands in ``signoff/pending``.
 
@@ -71,8 +71,8 @@ First review
        to 55% on the band.
      - serious
      - The model runs noiseless for the agreement row. Noise enters the SNDR figure only.
-     - ``model_check`` at every corner, row ``model_agreement`` (17.7, 15.3 and 13.2% at tt,
-       ss_cold and ff_hot)
+     - ``model_check`` at every corner, row ``model_agreement`` (11.9 and 13.0% at tt and
+       ff_hot; 26.7% at ss_cold, missed and in ``signoff/pending``, see L5)
    * - R7
      - Every release of PD ran the chargers, even with the reservoirs at their setpoints, and
        left the clean rail 3.5 mV high.
@@ -91,7 +91,8 @@ First review
      - minor
      - Each charger packet is also gated by the raw decision inside ``qsrc_start``.
      - ``dark`` bench at ff_hot, rows ``dark_start_p`` and ``dark_start_m``; the ``startup``
-       bench at ff_hot stops at 1.604 us and is pending as the tool's
+       bench at ff_hot (42 cycles), whose run at ss_cold stops at 1.206 us and is pending as
+       the tool's
    * - R10
      - 31 uW cannot buy 100 uV of preamplifier noise.
      - minor
@@ -284,8 +285,8 @@ those runs and readings alone.
        ``signoff/pending`` with a reason that starts with 'tool:' and gives the stop time.
        The model is to stand in for it, checked against short transistor records at every
        corner, and ``make corners`` records the long runs at ``reltol=1e-4``.
-     - ``signoff/pending``; ``model_agreement`` (``model_check`` at every corner, met at
-       every corner); the own rows ``model_band`` and
+     - ``signoff/pending``; ``model_agreement`` (``model_check`` at every corner, missed at
+       ss_cold); the own rows ``model_band`` and
        ``model_band_mismatch``, which stand in where a clean run stops;
        ``make corners`` in the README
    * - C2
@@ -366,3 +367,9 @@ Later runs
        the clean runs at every corner finish, 0.740 mV at tt, and samples 3 and 5 stop, so
        ``clean_band_mismatch`` is pending as the tool's.
      - ``clean`` bench; doc/design_notes.rst
+   * - L5
+     - The model's clean comparators take servo trip points, but in the loop they trip 0.06 to
+       0.16 mV away, so ``model_agreement`` missed at ss_cold (26.7%).
+     - minor
+     - Not built. A closed-loop core run gives them, at 14 CPU-minutes.
+     - ``signoff/pending``
