@@ -1003,9 +1003,9 @@ Model agreement missed at ss_cold on the merged netlist
 
    The model's first sample is the record's own rails. On the merged record VREFM_C stands
    3.006 mV below its setpoint at the 25th phase, against 2.709 mV on Magic's. From there the
-   model's VREFM_C settles about its own trip point (-2.68 mV) and never comes back below
-   -2.82 mV, so the first sample alone takes the model's band from 0.455 mV (the other 59
-   phases) to 0.663 mV.
+   model's VREFM_C climbs towards its own trip point (-2.68 mV) and stays above -2.83 mV from
+   the third phase on, so the first sample alone takes the model's band from 0.455 mV (the
+   other 59 phases) to 0.663 mV.
 
    The model's rails sit where the servo puts the trip points, and the transistors' do not.
    Over the window the model's VREFM_C is 0.11 to 0.13 mV above the record's at every corner
@@ -1051,8 +1051,9 @@ Model agreement missed at ss_cold on the merged netlist
    2. Clean trip points from the closed-loop simulation over its first 40 cycles, a third of
       the run: 1.8, 0.7, 24.9 and 33.4%.
    3. The same over 120 cycles: 16.5, 12.4, 25.04 and 33.4%. A run took about 14 minutes of
-      one core at ss_cold, against 110 CPU-seconds for the whole comparator block, and CI runs
-      the block simulations 17 times with about 4 minutes to spare.
+      one core at ss_cold, against 110 CPU-seconds for the whole comparator block. CI runs the
+      block simulations 17 times, and the landing of commit 79cdd77 took 6,944 s of CI's
+      7,200 s.
 
    At tt the trip points of the second and third attempts differ by 4 uV, and the figure by
    15 points, so no measurement of the trip points makes this row hold with margin. None of

@@ -162,7 +162,9 @@ Eight profile runs side by side on this machine took 301.6 CPU-seconds for their
 Magic's netlist and 263.7 on the merged one (means of three; the netlists of commit adcb4c9),
 13.7 and 12.0 CPU-seconds a cycle, against the 8 that the plan asks. CI of commit 9b1c994 took
 106 minutes (6,352 s) on this machine's 8 cores: 5,858 s for the rows, with its clean runs
-that ended taking 58 to 62 minutes, and 460 s for the four planted faults. In an earlier
+that ended taking 58 to 62 minutes, and 460 s for the four planted faults. CI of commit
+75390b8, with the same figures, took 96 minutes (5,754 s), and the landing of commit 79cdd77
+reported 6,944 s. In an earlier
 session, on an 8-core machine of the same kind, `make profile` gave 16.6 CPU-seconds a cycle
 (commit 3295067), and the clean-clone run of commit a4a6eeb, before the fingers were merged and
 the clean and dirty windows cut, took 143 minutes (8,574 s) (doc/design_notes.rst, "CI ran past
