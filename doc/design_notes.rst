@@ -972,10 +972,10 @@ Model agreement at tt
 
    The 80 fF VCM down capacitor, a change to a loop that no clean equation reads, moved the
    figures as much again: 15.7% at tt (model 0.490 mV, transistors 0.581 mV), 4.6% at ss_cold
-   and 13.4% at ff_hot (``signoff sim`` of ``model_check``). The row is met at every corner
-   now, but a figure that moves this far with the record's details says more about a 60-phase
+   and 13.4% at ff_hot (``signoff sim`` of ``model_check``). The row was then met at every
+   corner, but a figure that moves this far with the record's details says more about a 60-phase
    peak-to-peak than about the model.
-   On the core with the substrate ties (commit 8837c3c) the row reads 17.7% at tt (model
+   On the core with the substrate ties (commit 8837c3c) the row read 17.7% at tt (model
    0.490 mV, transistors 0.596 mV), 15.3% at ss_cold and 13.2% at ff_hot (``signoff sim`` of
    ``model_check``): the model's figures are the same, and the records moved.
 

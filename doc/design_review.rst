@@ -371,5 +371,5 @@ Later runs
      - The model's clean comparators take servo trip points, but in the loop they trip 0.06 to
        0.16 mV away, so ``model_agreement`` missed at ss_cold (26.7%).
      - minor
-     - Not built. A closed-loop core run gives them, at 14 CPU-minutes.
+     - Not built. A closed-loop core run gives them, at about 14 core-minutes.
      - ``signoff/pending``

@@ -124,8 +124,9 @@ the noiseless model with a short whole-circuit record of its own at each corner,
 that record's rails after 25 phases: 11.9% at tt and 13.0% at ff_hot, and 26.7% at ss_cold,
 over the row's 25% and listed as missed in `signoff/pending`. The model's clean comparators
 decide at the trip points of a servo on a held rail, while in the loop they trip 0.06 to
-0.16 mV away, so a record's rails can start the model outside its own limit cycle
-(doc/design_notes.rst). Over the clean bench's 200 cycles
+0.16 mV away (`model_check` records and a closed-loop run of the extracted core's clean
+loops, `signoff sim` on commit 79cdd77), so a record's rails can start the model outside its
+own limit cycle (doc/design_notes.rst). Over the clean bench's 200 cycles
 the model reads 0.58 mV at tt with a mean error of +0.89 mV, where the transistor run reads
 0.74 mV and +1.02 mV. Near full scale the MDAC pushes charge into VREFP_D, which has no down
 source, so at ff_hot a Nyquist sine at -0.5 dBFS loses 9.6 dB of SNDR in the model, against 0.45 dB at -1 dBFS, where
